@@ -1,0 +1,44 @@
+# HANOC build, tests and sign-off
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup rtl pytest signoff test convert trim-table sweeps clean
+
+all: setup rtl
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+rtl: build/rtl/hanoc_ctrl.vvp
+
+build/rtl/hanoc_ctrl.vvp: rtl/hanoc_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+pytest: setup rtl
+	$(PY) -m pytest -q tests
+
+# The README's test command: own tests first, then every configuration in signoff/
+test: pytest signoff
+
+signoff: setup rtl
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# The main job: one conversion of 20 pF at tt, printing the count
+convert: setup rtl
+	signoff sim signoff/hanoc.toml convert --corner tt
+
+clean:
+	rm -rf build

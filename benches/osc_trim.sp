@@ -1,0 +1,105 @@
+HANOC oscillator trim steps at 8 pF
+
+* tolerances as in osc_period.sp, tight enough for 0.01 % on a period
+.option reltol=2e-4 chgtol=1e-16 trtol=1
+.csparam vddc={vdd}
+.param b4=1 b3=0 b2=0 b1=0 b0=0
+
+* supply and inputs
+Vsupply vsup 0 {vdd}
+Rsupply vsup vdd 1
+Vosc vdd vddosc 0
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vrun run_src 0 pwl(0 0 2u 0 2.002u {vdd})
+Rrun run_src run 1k
+Vtrim4 trim4_src 0 {b4*vdd}
+Rtrim4 trim4_src trim4 1k
+Vtrim3 trim3_src 0 {b3*vdd}
+Rtrim3 trim3_src trim3 1k
+Vtrim2 trim2_src 0 {b2*vdd}
+Rtrim2 trim2_src trim2 1k
+Vtrim1 trim1_src 0 {b1*vdd}
+Rtrim1 trim1_src trim1 1k
+Vtrim0 trim0_src 0 {b0*vdd}
+Rtrim0 trim0_src trim0 1k
+
+* bias and one oscillator
+Xbias vdd 0 en vbp vbn hanoc_bias
+Xosc vddosc 0 vbp vbn run trim4 trim3 trim2 trim1 trim0 node out hanoc_osc
+
+* load: switch box and wiring, then the 8 pF standard
+Cbox node 0 80f
+Rsensor node sensor 200
+Csensor sensor 0 8p
+
+* OUT load: wiring and one minimum inverter
+Cout out 0 20f
+XMloadp outb out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMloadn outb out 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+.control
+set num_threads=1
+save v(out)
+let half = vddc/2
+let codes = vector(9)
+let codes[0] = 16
+let codes[1] = 0
+let codes[2] = 1
+let codes[3] = 2
+let codes[4] = 4
+let codes[5] = 8
+let codes[6] = 15
+let codes[7] = 17
+let codes[8] = 31
+let periods = vector(9)
+let failed = 0
+
+let k = 0
+while k < 9
+  let code = codes[k]
+  let bit4 = floor(code/16)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit0 = code - 2*floor(code/2)
+  alterparam b4 = $&bit4
+  alterparam b3 = $&bit3
+  alterparam b2 = $&bit2
+  alterparam b1 = $&bit1
+  alterparam b0 = $&bit0
+  reset
+  tran 50n 22u 0 100n
+  let tfirst = 0
+  let tlast = 0
+  meas tran tfirst when v(out)=$&half rise=2
+  meas tran tlast when v(out)=$&half rise=3
+  if tlast > tfirst
+    let periods[k] = tlast - tfirst
+  else
+    let failed = failed + 1
+  end
+  let k = k + 1
+end
+
+* steps are period changes in percent; a negative step is a shorter period
+if failed = 0
+  let period_16_us = periods[0]*1e6
+  let bit0_pct = 100*(periods[2]/periods[1] - 1)
+  let bit1_pct = 100*(periods[3]/periods[1] - 1)
+  let bit2_pct = 100*(periods[4]/periods[1] - 1)
+  let bit3_pct = 100*(periods[5]/periods[1] - 1)
+  let bit4_pct = 100*(periods[0]/periods[1] - 1)
+  let code0_pct = 100*(periods[1]/periods[0] - 1)
+  let code15_pct = 100*(periods[6]/periods[0] - 1)
+  let code17_pct = 100*(periods[7]/periods[0] - 1)
+  let code31_pct = 100*(periods[8]/periods[0] - 1)
+  let step_mean_pct = 100*((periods[8]/periods[1])^(1/31) - 1)
+  print period_16_us bit0_pct bit1_pct bit2_pct bit3_pct bit4_pct
+  print code0_pct code15_pct code17_pct code31_pct step_mean_pct
+else
+  echo "oscillator did not run at every code"
+end
+.endc
+
+.end

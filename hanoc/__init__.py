@@ -1,0 +1,1 @@
+"""HANOC capacitance-to-digital converter: tester procedure and bench measurements."""

@@ -1,0 +1,147 @@
+"""Waveform measurements shared by the benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A measurement that cannot be made from the data it was given."""
+
+
+def _series(times, values):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasurementError("time and value series must be one-dimensional and of equal length")
+    if times.size < 2:
+        raise MeasurementError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasurementError("waveform holds a non-finite number")
+    if np.any(np.diff(times) < 0):
+        raise MeasurementError("time must not decrease")
+    return times, values
+
+
+def crossings(times, values, level, rising=True):
+    """Times at which the waveform crosses level, linearly interpolated."""
+    times, values = _series(times, values)
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = times[index], times[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    """Periods between consecutive edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasurementError("a period needs at least two edges")
+    result = np.diff(edges)
+    if np.any(result <= 0):
+        raise MeasurementError("edges must be strictly increasing")
+    return result
+
+
+def mean_period(edges, skip=1):
+    """Mean period over whole cycles after dropping the first skip periods."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < skip + 3:
+        raise MeasurementError(f"need at least {skip + 3} edges, got {edges.size}")
+    periods(edges)
+    used = edges[skip:]
+    return (used[-1] - used[0]) / (used.size - 1)
+
+
+def fit_line(x, y):
+    """Least-squares line y = intercept + slope x; returns (intercept, slope)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 2:
+        raise MeasurementError("a line needs at least two points of equal count")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("line data holds a non-finite number")
+    if np.ptp(x) == 0:
+        raise MeasurementError("a line needs two distinct abscissae")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(intercept), float(slope)
+
+
+def zero_period_pct(capacitances, period_values, reference):
+    """Period extrapolated to zero load, in percent of the fitted period at the reference load."""
+    intercept, slope = fit_line(capacitances, period_values)
+    at_reference = intercept + slope * reference
+    if slope <= 0 or at_reference <= 0:
+        raise MeasurementError("period must grow with load")
+    return 100.0 * intercept / at_reference
+
+
+def worst_zero_period_pct(curves, reference):
+    """Largest zero-load share over several oscillators; curves maps a name to (C, T)."""
+    if not curves:
+        raise MeasurementError("no oscillator curves given")
+    shares = {name: zero_period_pct(c, t, reference) for name, (c, t) in curves.items()}
+    worst = max(shares, key=lambda name: shares[name])
+    return worst, shares[worst]
+
+
+def running_after(edges, start, tolerance=0.02):
+    """End of the first two consecutive periods after start that differ by less than tolerance.
+
+    Periods count only when both of their edges lie at or after start. Returns the time of the
+    closing edge, which is never earlier than start.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise MeasurementError("fewer than two whole periods after the start instant")
+    span = periods(edges)
+    for k in range(span.size - 1):
+        if abs(span[k + 1] - span[k]) < tolerance * span[k]:
+            return float(edges[k + 2])
+    raise MeasurementError("no two consecutive periods agree within the tolerance")
+
+
+def settle_time(times, values, start, fraction=0.9, floor=None):
+    """Time after start until the waveform reaches fraction of its final value and stays there.
+
+    Zero if it is already there at start. A final value at or below floor means the quantity never
+    came up, which is an error rather than an instant settling.
+    """
+    times, values = _series(times, values)
+    if start < times[0] or start > times[-1]:
+        raise MeasurementError("start instant lies outside the waveform")
+    final = values[-1]
+    if floor is not None and final <= floor:
+        raise MeasurementError(f"final value {final:g} is not above the floor {floor:g}")
+    if final <= 0:
+        raise MeasurementError("final value must be positive")
+    target = fraction * final
+    after = times >= start
+    below = np.nonzero(after & (values < target))[0]
+    if below.size == 0:
+        return 0.0
+    last = below[-1]
+    if last + 1 >= times.size:
+        raise MeasurementError("waveform ends below its own target")
+    t0, t1 = times[last], times[last + 1]
+    v0, v1 = values[last], values[last + 1]
+    crossing = t0 + (target - v0) * (t1 - t0) / (v1 - v0)
+    return max(0.0, float(crossing - start))
+
+
+def gain_ratio(t1_direct, t1_swapped, t2_direct, t2_swapped):
+    """R1/R2 from the four periods of a direct and a swapped run with the same two loads."""
+    values = (t1_direct, t1_swapped, t2_direct, t2_swapped)
+    if any(not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0 for v in values):
+        raise MeasurementError("periods must be positive finite numbers")
+    return math.sqrt(t1_direct * t1_swapped / (t2_direct * t2_swapped))
+
+
+def residual_pct(t1_direct, t1_swapped, t2_direct, t2_swapped):
+    """Magnitude of the gain mismatch left between the oscillators, in percent."""
+    return 100.0 * abs(gain_ratio(t1_direct, t1_swapped, t2_direct, t2_swapped) - 1.0)

@@ -1,0 +1,80 @@
+"""Running ngspice decks from the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Lines in an ngspice log that void a run. The d_cosim warning about zero ports means the compiled
+# controller was not found and an empty design ran in its place.
+FATAL = (
+    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"port counts? .*\b0\b", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"measure .* failed", re.IGNORECASE),
+)
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed something that voids it."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def signoff_files():
+    """The kit header and the cells that signoff prepared for this corner and sample."""
+    return environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), Path(environment("SIGNOFF_DIR"))
+
+
+def run(deck, folder, name):
+    """Write deck to folder/name.sp, run ngspice in batch on one thread, return its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, check=False
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {path}; see {log}")
+    return parse(text, str(log))
+
+
+def parse(text, source="log"):
+    """Figures printed as 'name = number'; any fatal line voids the whole log."""
+    for line in text.splitlines():
+        if any(pattern.search(line) for pattern in FATAL):
+            raise SimulationError(f"{source}: {line.strip()}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            continue
+    return figures
+
+
+def require(figures, *names):
+    """The named figures as floats, or an error naming the first one missing."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"the run printed no {', '.join(missing)}")
+    return [figures[name] for name in names]

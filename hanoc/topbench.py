@@ -1,0 +1,216 @@
+"""Decks around the whole IP (bias, core and co-simulated controller) for the command benches."""
+
+from dataclasses import dataclass
+
+from . import spice
+
+COUNT_BITS = 14
+CLOCK_HZ = 1e6
+
+
+@dataclass(frozen=True)
+class Conversion:
+    count: int
+    count_b: int
+    swapped: bool
+    overflow: bool
+    open_sensor: bool
+    timeout: bool
+    done_s: float
+    supply_ua: float
+
+
+def bits(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
+
+
+def code_sources(prefix, code, width=5):
+    lines = []
+    for bit in range(width):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"V{prefix}{bit} {prefix}{bit} 0 {level}")
+    return "\n".join(lines)
+
+
+def deck(title, load, *, test, m_sel, trim, ctrim, stop_s, vvp=None, save_supply=True):
+    """A deck that resets the IP, starts one conversion or test-mode run and reads the result at DONE."""
+    header, netlist, _ = spice.signoff_files()
+    vvp = vvp or str(spice.ROOT / "build" / "rtl" / "hanoc_ctrl.vvp")
+    start_s = 30e-6
+    return f"""* {title}
+.include {header}
+.include {netlist}
+.include {spice.ROOT / "cells" / "hanoc.spice"}
+.model hanoc_ctrl_model d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1n
+.csparam vddc={{vdd}}
+
+* supply: battery and board decoupling, then the bond wire
+Vsupply battery 0 {{vdd}}
+Rboard battery board 1
+Cboard board 0 1u
+Lbond board bond 1n
+Rbond bond vdd 0.5
+Vmeter vdd vdd_ip 0
+
+XDUT vdd_ip 0 cx en clk rst_n start test m_sel2 m_sel1 m_sel0
++ {bits("trim", 5)} {bits("ctrim", 5)}
++ busy done swapped ovf open timeout
++ {bits("count", COUNT_BITS)}
++ {bits("count_b", COUNT_BITS)} hanoc
+
+* sensor or standard
+{load}
+
+* pins driven through 1 kohm with 5 ns edges
+Ven en_src 0 pwl(0 0 100n {{vdd}})
+Ren en_src en 1k
+Vrst rst_src 0 pwl(0 0 5u 0 5.005u {{vdd}})
+Rrst rst_src rst_n 1k
+Vclk clk_src 0 pulse(0 {{vdd}} 0.5u 5n 5n {0.5 / CLOCK_HZ - 5e-9:.4g} {1 / CLOCK_HZ:.4g})
+Rclk clk_src clk 1k
+Vstart start_src 0 pwl(0 0 {start_s:.4g} 0 {start_s + 5e-9:.4g} {{vdd}} {start_s + 3e-6:.4g} {{vdd}} {start_s + 3.005e-6:.4g} 0)
+Rstart start_src start 1k
+Vtest test_src 0 {"{vdd}" if test else "0"}
+Rtest test_src test 1k
+{code_sources("msel", m_sel, 3)}
+Rmsel2 msel2 m_sel2 1k
+Rmsel1 msel1 m_sel1 1k
+Rmsel0 msel0 m_sel0 1k
+{code_sources("trim", trim)}
+{code_sources("ctrim", ctrim)}
+
+.save v(done) v(busy) v(swapped) v(ovf) v(open) v(timeout) i(Vmeter)
++ {" ".join(f"v(count{bit})" for bit in range(COUNT_BITS))}
++ {" ".join(f"v(count_b{bit})" for bit in range(COUNT_BITS))}
+.control
+let high = vddc/2
+stop when v(done) gt $&high
+tran 10n {stop_s:.6g} 0 20n
+let last = length(time) - 1
+if v(done)[last] lt high
+  echo "conversion did not finish"
+  echo "error: DONE never rose"
+else
+  let count = 0
+  let count_b = 0
+  let weight = 1
+  {_sum_bits()}
+  echo "count = $&count"
+  echo "count_b = $&count_b"
+  let flag_swapped = v(swapped)[last] gt high
+  let flag_ovf = v(ovf)[last] gt high
+  let flag_open = v(open)[last] gt high
+  let flag_timeout = v(timeout)[last] gt high
+  echo "swapped = $&flag_swapped"
+  echo "overflow = $&flag_ovf"
+  echo "open_sensor = $&flag_open"
+  echo "timeout = $&flag_timeout"
+  let done_s = time[last]
+  echo "done_s = $&done_s"
+  meas tran supply_mean avg i(Vmeter) from={start_s:.4g} to=$&done_s
+  let supply_ua = -1e6 * supply_mean
+  echo "supply_ua = $&supply_ua"
+end
+.endc
+.end
+"""
+
+
+def _sum_bits():
+    lines = []
+    for bit in range(COUNT_BITS):
+        lines.append(f"let count = count + (v(count{bit})[last] gt high) * {1 << bit}")
+        lines.append(f"let count_b = count_b + (v(count_b{bit})[last] gt high) * {1 << bit}")
+    return "\n  ".join(lines)
+
+
+def convert(folder, name, load, *, test, m_sel, trim, ctrim, stop_s):
+    figures = spice.run(deck(name, load, test=test, m_sel=m_sel, trim=trim, ctrim=ctrim, stop_s=stop_s), folder, name)
+    count, count_b, swapped, overflow, open_sensor, timeout, done_s, supply_ua = spice.require(
+        figures, "count", "count_b", "swapped", "overflow", "open_sensor", "timeout", "done_s", "supply_ua"
+    )
+    return Conversion(int(count), int(count_b), bool(swapped), bool(overflow), bool(open_sensor), bool(timeout), done_s, supply_ua)
+
+
+def periods_deck(title, load, *, trim, ctrim, cycles, period_guess_s):
+    """Bias and core with RUN high: mean periods of both oscillators, direct then swapped."""
+    header, netlist, _ = spice.signoff_files()
+    first, last = 4, 4 + cycles
+    stop_s = 4e-6 + (last + 4) * period_guess_s
+    return f"""* {title}
+.include {header}
+.include {netlist}
+.include {spice.ROOT / "cells" / "hanoc_buf.spice"}
+.csparam vddc={{vdd}}
+.param swap=0
+
+* supply: battery and board decoupling, then the bond wire
+Vsupply battery 0 {{vdd}}
+Rboard battery board 1
+Cboard board 0 1u
+Lbond board bond 1n
+Rbond bond vdd 0.5
+
+Xbias vdd 0 en vbp vbn hanoc_bias
+Xcore vdd 0 vbp vbn cx run swapn {bits("trim", 5)} {bits("ctrim", 5)} out1 out2 hanoc_core
+Xload1 vdd 0 out1 osc1 hanoc_buf
+Xload2 vdd 0 out2 osc2 hanoc_buf
+
+* sensor or standard
+{load}
+
+Ven en_src 0 {{vdd}}
+Ren en_src en 1k
+Vswap swap_src 0 {{swap*vdd}}
+Rswap swap_src swapn 1k
+Vrun run_src 0 pwl(0 0 3u 0 3.005u {{vdd}})
+Rrun run_src run 1k
+{code_sources("trim", trim)}
+{code_sources("ctrim", ctrim)}
+
+.control
+save v(osc1) v(osc2)
+let half = vddc/2
+let side = 0
+while side lt 2
+  alterparam swap = $&side
+  reset
+  tran 10n {stop_s:.6g} 0 10n
+  let a1 = 0
+  let b1 = 0
+  let a2 = 0
+  let b2 = 0
+  meas tran a1 when v(osc1)=$&half rise={first}
+  meas tran b1 when v(osc1)=$&half rise={last}
+  meas tran a2 when v(osc2)=$&half rise={first}
+  meas tran b2 when v(osc2)=$&half rise={last}
+  if (b1 gt a1) and (b2 gt a2) and (a1 gt 0) and (a2 gt 0)
+    let p1 = (b1 - a1)/{cycles}
+    let p2 = (b2 - a2)/{cycles}
+    if side eq 0
+      echo "t1_direct = $&p1"
+      echo "t2_direct = $&p2"
+    else
+      echo "t1_swapped = $&p1"
+      echo "t2_swapped = $&p2"
+    end
+  else
+    echo "error: an oscillator stopped before {last} periods"
+  end
+  let side = side + 1
+end
+.endc
+.end
+"""
+
+
+def periods(folder, name, load, *, trim, ctrim, cycles=20, period_guess_s=20e-6):
+    figures = spice.run(
+        periods_deck(name, load, trim=trim, ctrim=ctrim, cycles=cycles, period_guess_s=period_guess_s), folder, name
+    )
+    return spice.require(figures, "t1_direct", "t1_swapped", "t2_direct", "t2_swapped")
+
+
+def sensor(capacitance_pf):
+    """Sensor or standard: the capacitance in series with 200 ohm."""
+    return f"Rsensor cx sensor 200\nCsensor sensor 0 {capacitance_pf}p"

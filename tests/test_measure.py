@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from hanoc import measure
+from hanoc.measure import MeasurementError
+
+
+def sine(frequency, stop, points=20001):
+    times = np.linspace(0.0, stop, points)
+    return times, np.sin(2 * np.pi * frequency * times)
+
+
+def test_period_of_a_sine():
+    times, values = sine(1e6, 10e-6)
+    edges = measure.crossings(times, values, 0.0)
+    assert measure.mean_period(edges) == pytest.approx(1e-6, rel=1e-4)
+    assert measure.crossings(times, values, 0.0, rising=False)[0] == pytest.approx(0.5e-6, rel=1e-3)
+
+
+def test_line_and_zero_period():
+    capacitance = np.array([1.0, 4.0, 8.0])
+    period = 0.1 + 0.6 * capacitance
+    assert measure.fit_line(capacitance, period) == pytest.approx((0.1, 0.6))
+    assert measure.zero_period_pct(capacitance, period, 8.0) == pytest.approx(100 * 0.1 / 4.9)
+
+
+def test_falling_period_is_refused():
+    with pytest.raises(MeasurementError):
+        measure.zero_period_pct([1.0, 4.0, 8.0], [5.0, 3.0, 1.0], 8.0)
+
+
+@pytest.mark.parametrize("order", [("one", "two"), ("two", "one")])
+def test_worst_oscillator_is_picked_in_either_order(order):
+    curves = {"one": ([1.0, 4.0, 8.0], [0.7, 2.5, 4.9]), "two": ([1.0, 4.0, 8.0], [0.8, 2.6, 5.0])}
+    worst, share = measure.worst_zero_period_pct({name: curves[name] for name in order}, 8.0)
+    assert worst == "two"
+    assert share == pytest.approx(100 * 0.2 / 5.0)
+
+
+def test_running_after_ignores_periods_before_start():
+    edges = np.cumsum([1.0, 3.0, 2.0, 1.5, 1.2, 1.1, 1.09, 1.085, 1.08])
+    assert measure.running_after(edges, edges[2]) == pytest.approx(edges[6])
+    assert measure.running_after(edges, 0.0, tolerance=0.5) == pytest.approx(edges[2])
+
+
+def test_running_after_needs_agreement():
+    with pytest.raises(MeasurementError):
+        measure.running_after([0.0, 1.0, 3.0, 6.0, 10.0], 0.0)
+    with pytest.raises(MeasurementError):
+        measure.running_after([0.0, 1.0], 0.0)
+
+
+def test_settle_time_of_an_exponential():
+    times = np.linspace(0.0, 100e-6, 10001)
+    tau = 5e-6
+    current = 1e-6 * (1 - np.exp(-times / tau))
+    assert measure.settle_time(times, current, 0.0) == pytest.approx(tau * np.log(10), rel=1e-3)
+    assert measure.settle_time(times, current, 20e-6) == 0.0
+
+
+def test_settle_time_refuses_a_dead_bias():
+    times = np.linspace(0.0, 1e-3, 101)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(times, np.full(101, 1e-12), 0.0, floor=1e-8)
+
+
+def test_gain_ratio_sign():
+    r1, r2 = 1.01, 1.0
+    t1d, t2d, t1s, t2s = r1 * 20.3, r2 * 8.3, r1 * 8.3, r2 * 20.3
+    assert measure.gain_ratio(t1d, t1s, t2d, t2s) == pytest.approx(1.01)
+    assert measure.gain_ratio(t2d, t2s, t1d, t1s) == pytest.approx(1 / 1.01)
+    assert measure.residual_pct(t1d, t1s, t2d, t2s) == pytest.approx(1.0)
+    assert measure.residual_pct(t2d, t2s, t1d, t1s) == pytest.approx(100 * (1 - 1 / 1.01))
+
+
+@pytest.mark.parametrize(
+    "times, values",
+    [([0.0, 1.0], [0.0]), ([0.0], [0.0]), ([0.0, np.nan], [0.0, 1.0]), ([1.0, 0.0], [0.0, 1.0])],
+)
+def test_garbled_waveforms_are_refused(times, values):
+    with pytest.raises(MeasurementError):
+        measure.crossings(times, values, 0.5)
+
+
+def test_bad_periods_are_refused():
+    with pytest.raises(MeasurementError):
+        measure.gain_ratio(1.0, -1.0, 1.0, 1.0)
+    with pytest.raises(MeasurementError):
+        measure.gain_ratio(1.0, float("nan"), 1.0, 1.0)
