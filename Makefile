@@ -40,5 +40,9 @@ signoff: setup rtl
 convert: setup rtl
 	signoff sim signoff/hanoc.toml convert --corner tt
 
+# The tester procedure's TRIM table, measured at tt (writes hanoc/trim_gain_tt.json)
+trim-table: setup
+	$(PY) -m hanoc.trim_table
+
 clean:
 	rm -rf build

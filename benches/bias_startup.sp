@@ -1,6 +1,7 @@
 HANOC bias and oscillator start-up on a 1 ms supply ramp
 
-.option reltol=1e-3 chgtol=1e-16 trtol=1
+* project option set, as in osc_period.sp
+.option reltol=2e-4 trtol=2.5 chgtol=1e-16
 .csparam vddc={vdd}
 .param tramp=1m
 
@@ -45,7 +46,7 @@ save v(vdd) v(out1) v(out2) i(vprobe)
 * the supply passes 1.4 V on the ramp, or at its end for the slow corner
 let t14 = 1m*1.4/vddc
 let tstop = t14 + 140u
-tran 100n $&tstop 0 200n
+tran 50n $&tstop 0 50n
 
 * bias: the probe unit's current, against its value at the end of the run
 let ibias = i(vprobe)

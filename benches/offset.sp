@@ -1,7 +1,6 @@
 HANOC zero-load period of each oscillator through the switch box
 
 .csparam vddc={vdd}
-.include $ROOT/cells/hanoc_buf.spice
 .param cx=8p swap=0
 
 * supply through a bond-wire impedance
@@ -13,9 +12,10 @@ Rbond bond vdd 0.5
 
 * bias and core, TRIM and CTRIM at code 16
 Xbias vdd 0 en vbp vbn hanoc_bias
-Xcore vdd 0 vbp vbn cx run swapn high low low low low high low low low low out1 out2 hanoc_core
-Xload1 vdd 0 out1 osc1 hanoc_buf
-Xload2 vdd 0 out2 osc2 hanoc_buf
+Xcore vdd 0 vbp vbn cx run swapn high low low low low high low low low low osc1 osc2 hanoc_core
+* wire to the controller's input cells, as in the top level
+Cwire_osc1 osc1 0 20f
+Cwire_osc2 osc2 0 20f
 
 * sensor with its series resistance
 Rsensor cx sensor 200
@@ -55,15 +55,15 @@ while side < 2
     reset
     * RUN rises at 3 us and the first period starts from VSS, so we time rising edges 3 to 7
     let tstop = 4u + 8*(0.8u*c + 0.4u)
-    tran 10n $&tstop
+    tran 50n $&tstop 0 50n
     let tfirst = 0
     let tlast = 0
     if side = 0
-      meas tran tfirst when v(osc1)=$&half rise=3
-      meas tran tlast when v(osc1)=$&half rise=7
+      meas tran tfirst when v(osc1)=$&half rise=3 > /dev/null
+      meas tran tlast when v(osc1)=$&half rise=7 > /dev/null
     else
-      meas tran tfirst when v(osc2)=$&half rise=3
-      meas tran tlast when v(osc2)=$&half rise=7
+      meas tran tfirst when v(osc2)=$&half rise=3 > /dev/null
+      meas tran tlast when v(osc2)=$&half rise=7 > /dev/null
     end
     if tlast > tfirst
       let periods[3*side + k] = (tlast - tfirst)/4

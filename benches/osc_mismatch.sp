@@ -1,7 +1,7 @@
 HANOC oscillator gain mismatch, two oscillators on one bias
 
-* tolerances as in osc_period.sp, tight enough for 0.01 % on a period
-.option reltol=2e-4 chgtol=1e-16 trtol=1
+* project option set, as in osc_period.sp
+.option reltol=2e-4 trtol=2.5 chgtol=1e-16
 .csparam vddc={vdd}
 .param cload=8p
 
@@ -42,7 +42,7 @@ set num_threads=1
 save v(out1) v(out2)
 let half = vddc/2
 * four periods of each after the first, so a slow beat between them averages out
-tran 50n 40u 0 100n
+tran 50n 50u 0 50n
 let t1a = 0
 let t1b = 0
 let t2a = 0

@@ -1,8 +1,9 @@
 HANOC oscillator period against load
 
-* Tight charge and truncation tolerances: with the defaults the slow detector edges are
-* under-resolved and single periods come out up to 2 % off.
-.option reltol=2e-4 chgtol=1e-16 trtol=1
+* Project option set, with a 50 ns step limit in every transient. A latch flip is placed well
+* only when the truncation check rejects a step that jumps across it; with trtol at its default
+* the flips land early and the period comes out 0.5 to 15 % short.
+.option reltol=2e-4 trtol=2.5 chgtol=1e-16
 .csparam vddc={vdd}
 .param cx=8p
 
@@ -63,7 +64,7 @@ while k < 5
   end
   * RUN rises at 2 us and the first period starts from VSS, so rising edges 2 and 3 give the period
   let tstop = 2u + 3.3*guess
-  tran 50n $&tstop 0 100n
+  tran 50n $&tstop 0 50n
   let tfirst = 0
   let tlast = 0
   meas tran tfirst when v(out)=$&half rise=2

@@ -1,7 +1,7 @@
 HANOC oscillator trim steps at 8 pF
 
-* tolerances as in osc_period.sp, tight enough for 0.01 % on a period
-.option reltol=2e-4 chgtol=1e-16 trtol=1
+* project option set, as in osc_period.sp
+.option reltol=2e-4 trtol=2.5 chgtol=1e-16
 .csparam vddc={vdd}
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 
@@ -69,7 +69,7 @@ while k < 9
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
   reset
-  tran 50n 22u 0 100n
+  tran 50n 26u 0 50n
   let tfirst = 0
   let tlast = 0
   meas tran tfirst when v(out)=$&half rise=2

@@ -40,7 +40,7 @@ Rstart start_src start 1k
 save v(done) v(busy) i(Vmeter)
 let half = vddc/2
 stop when v(done) gt $&half
-tran 10n 3m 0 20n
+tran 50n 3m 0 50n
 let last = length(time) - 1
 if v(done)[last] gt half
   meas tran busy_from when v(busy)=$&half rise=1

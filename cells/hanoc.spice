@@ -11,33 +11,28 @@
 
 XBIAS VDD VSS EN VBP VBN hanoc_bias
 XCORE VDD VSS VBP VBN CX RUN SWAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ CTRIM4 CTRIM3 CTRIM2 CTRIM1 CTRIM0 OUT1 OUT2 hanoc_core
-
-* oscillator outputs to the controller
-XBUF_OSC1 VDD VSS OUT1 OSC1 hanoc_buf
-XBUF_OSC2 VDD VSS OUT2 OSC2 hanoc_buf
++ CTRIM4 CTRIM3 CTRIM2 CTRIM1 CTRIM0 OSC1 OSC2 hanoc_core
 
 * controller outputs to the core
 XBUF_RUN VDD VSS RUN_LOGIC RUN hanoc_buf
 XBUF_SWAP VDD VSS SWAP_LOGIC SWAP hanoc_buf
 
-* pin inputs to the controller
-* TEST and M_SEL are static during a conversion and reach the controller's input stage unbuffered.
-XBUF_CLK VDD VSS CLK CLK_LOGIC hanoc_buf
-XBUF_RST VDD VSS RST_N RST_N_LOGIC hanoc_buf
-XBUF_START VDD VSS START START_LOGIC hanoc_buf
-
-XCTRL CLK_LOGIC RST_N_LOGIC START_LOGIC TEST M_SEL2 M_SEL1 M_SEL0 OSC1 OSC2
+* The oscillator outputs and the controller's pins reach its own input cells directly. Those cells belong to the synthesised
+* logic, so only their pin and wiring load is modelled here.
+XCTRL CLK RST_N START TEST M_SEL2 M_SEL1 M_SEL0 OSC1 OSC2
 + RUN_LOGIC SWAP_LOGIC BUSY DONE SWAPPED OVF OPEN TIMEOUT
 + COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
 + COUNT_B13 COUNT_B12 COUNT_B11 COUNT_B10 COUNT_B9 COUNT_B8 COUNT_B7 COUNT_B6 COUNT_B5 COUNT_B4 COUNT_B3
 + COUNT_B2 COUNT_B1 COUNT_B0 VDD VSS hanoc_ctrl vdd={vdd}
 
 * estimated wire loads
-Cwire_osc1 OSC1 VSS 5f
-Cwire_osc2 OSC2 VSS 5f
+Cwire_osc1 OSC1 VSS 20f
+Cwire_osc2 OSC2 VSS 20f
 Cwire_run RUN VSS 30f
 Cwire_swap SWAP VSS 20f
+Cwire_clk CLK VSS 5f
+Cwire_rst RST_N VSS 5f
+Cwire_start START VSS 5f
 Cwire_test TEST VSS 5f
 Cwire_msel2 M_SEL2 VSS 5f
 Cwire_msel1 M_SEL1 VSS 5f

@@ -85,7 +85,7 @@ Rmsel0 msel0 m_sel0 1k
 .control
 let high = vddc/2
 stop when v(done) gt $&high
-tran 10n {stop_s:.6g} 0 20n
+tran 50n {stop_s:.6g} 0 50n
 let last = length(time) - 1
 if v(done)[last] lt high
   echo "conversion did not finish"
@@ -108,7 +108,7 @@ else
   let done_s = time[last]
   echo "done_s = $&done_s"
   meas tran supply_mean avg i(Vmeter) from={start_s:.4g} to=$&done_s
-  let supply_ua = -1e6 * supply_mean
+  let supply_ua = 1e6 * supply_mean
   echo "supply_ua = $&supply_ua"
 end
 .endc
@@ -140,7 +140,6 @@ def periods_deck(title, load, *, trim, ctrim, cycles, period_guess_s):
     return f"""* {title}
 .include {header}
 .include {netlist}
-.include {spice.ROOT / "cells" / "hanoc_buf.spice"}
 .csparam vddc={{vdd}}
 .param swap=0
 
@@ -152,9 +151,11 @@ Lbond board bond 1n
 Rbond bond vdd 0.5
 
 Xbias vdd 0 en vbp vbn hanoc_bias
-Xcore vdd 0 vbp vbn cx run swapn {bits("trim", 5)} {bits("ctrim", 5)} out1 out2 hanoc_core
-Xload1 vdd 0 out1 osc1 hanoc_buf
-Xload2 vdd 0 out2 osc2 hanoc_buf
+Xcore vdd 0 vbp vbn cx run swapn {bits("trim", 5)} {bits("ctrim", 5)} osc1 osc2 hanoc_core
+
+* wire to the controller's input cells, as in the top level
+Cwire_osc1 osc1 0 20f
+Cwire_osc2 osc2 0 20f
 
 * sensor or standard
 {load}
@@ -175,7 +176,7 @@ let side = 0
 while side lt 2
   alterparam swap = $&side
   reset
-  tran 10n {stop_s:.6g} 0 10n
+  tran 50n {stop_s:.6g} 0 50n
   let a1 = 0
   let b1 = 0
   let a2 = 0
