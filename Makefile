@@ -4,8 +4,10 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the benches are sized for 8 cores at most
+JOBS := $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
-.PHONY: all setup rtl pytest signoff test convert trim-table sweeps clean
+.PHONY: all setup rtl pytest signoff test convert convert-cosim trim-table plots clean
 
 all: setup rtl
 
@@ -31,7 +33,7 @@ test: pytest signoff
 signoff: setup rtl
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
@@ -40,9 +42,18 @@ signoff: setup rtl
 convert: setup rtl
 	signoff sim signoff/hanoc.toml convert --corner tt
 
+# The convert bench with a co-simulated test-mode pass at M = 256, about 45 minutes at tt
+convert-cosim: setup rtl
+	signoff sim benches/long.toml convert_cosim --corner tt
+
 # The tester procedure's TRIM table, measured at tt (writes hanoc/trim_gain_tt.json)
 trim-table: setup
 	$(PY) -m hanoc.trim_table
+
+# Figures for the datasheet, from the last runs of the named benches (see doc/plots.py)
+plots: setup
+	$(VENV)/bin/pip install -q -r doc/requirements.txt
+	$(PY) doc/plots.py
 
 clean:
 	rm -rf build

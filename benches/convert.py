@@ -5,38 +5,48 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hanoc import spice, tester, topbench  # noqa: E402
+from hanoc import measure, spice, tester, topbench  # noqa: E402
 
 STANDARD_PF = 8.0
-TRIM_WINDOW_SELECT = 3
+TRIM_WINDOW = 256
 CONVERT_WINDOW_SELECT = 0
+# slowest period with the standard at each corner, with margin; the run length follows from it
+PERIOD_GUESS_S = {"fast": 3.5e-6, "tt": 5.5e-6}
 
 
 def main():
     folder = spice.signoff_files()[2]
-    window = 32 << TRIM_WINDOW_SELECT
     standard = topbench.sensor(STANDARD_PF)
+    guess = PERIOD_GUESS_S.get(spice.environment("SIGNOFF_CORNER"), 9e-6)
 
-    # CTRIM stays at 0 for both test-mode passes, so OSC2 never runs at the standard's frequency.
-    first = topbench.convert(folder, "trim_pass1", standard, test=True, m_sel=TRIM_WINDOW_SELECT, trim=16, ctrim=0, stop_s=15e-3)
-    chosen = tester.trim_codes(first.count, first.count_b, window, 16, 0, standard_pf=STANDARD_PF)
-    second = topbench.convert(
-        folder, "trim_pass2", standard, test=True, m_sel=TRIM_WINDOW_SELECT, trim=chosen.trim, ctrim=0, stop_s=15e-3
-    )
-    refined = tester.refine_trim(second.count, second.count_b, window, chosen.trim)
+    # The test-mode counts at M = 256 come from the transistors' periods and first edges through
+    # the counter's window arithmetic. A co-simulated pass costs about 40 minutes of one core; it is
+    # the convert_cosim bench (make convert-cosim). CTRIM stays at 0 for the counts, so OSC2 never
+    # runs at the standard's frequency.
+    first = topbench.periods(folder, "trim_pass1", standard, trim=tester.MID_CODE, ctrim=0, period_guess_s=guess)
+    count_a, count_b = first.test_counts(TRIM_WINDOW)
+    chosen = tester.trim_codes(count_a, count_b, TRIM_WINDOW, tester.MID_CODE, 0, standard_pf=STANDARD_PF)
 
+    trim = chosen.trim
+    count_a2, count_b2 = count_a, count_b
+    if chosen.trim != tester.MID_CODE:
+        second = topbench.periods(folder, "trim_pass2", standard, trim=chosen.trim, ctrim=0, period_guess_s=guess)
+        count_a2, count_b2 = second.test_counts(TRIM_WINDOW)
+        trim = tester.refine_trim(count_a2, count_b2, TRIM_WINDOW, chosen.trim).trim
+
+    # the conversion itself runs with the controller in the loop
     result = topbench.convert(
         folder, "convert_20p", topbench.sensor(20.0), test=False, m_sel=CONVERT_WINDOW_SELECT,
-        trim=refined.trim, ctrim=chosen.ctrim, stop_s=5e-3,
+        trim=trim, ctrim=chosen.ctrim, stop_s=5e-3,
     )
     if result.swapped or result.overflow or result.timeout or result.open_sensor:
         raise spice.SimulationError("the 20 pF conversion raised a flag")
 
-    print(f"pass1_na = {first.count}")
-    print(f"pass1_nb = {first.count_b}")
-    print(f"pass2_na = {second.count}")
-    print(f"pass2_nb = {second.count_b}")
-    print(f"trim_code = {refined.trim}")
+    print(f"pass1_na = {count_a}")
+    print(f"pass1_nb = {count_b}")
+    print(f"pass2_na = {count_a2}")
+    print(f"pass2_nb = {count_b2}")
+    print(f"trim_code = {trim}")
     print(f"ctrim_code = {chosen.ctrim}")
     print(f"cref_code0_pf = {chosen.cref_pf:.4f}")
     print(f"count = {result.count}")
@@ -45,6 +55,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, tester.TrimInputError) as error:
+    except (spice.SimulationError, tester.TrimInputError, measure.MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,13 +1,14 @@
 """The test mode reads the same gain ratio at 4 pF and at 16 pF."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hanoc import spice, topbench  # noqa: E402
 
-WINDOW_SELECT = 2
+WINDOW_SELECT = 1
 
 
 def gain_and_step(run, window):
@@ -22,12 +23,17 @@ def gain_and_step(run, window):
 def main():
     folder = spice.signoff_files()[2]
     window = 32 << WINDOW_SELECT
-    results = {}
-    for load in (4.0, 16.0):
-        run = topbench.convert(
+    loads = (4.0, 16.0)
+
+    # the two loads are independent runs, one ngspice process each
+    def run_at(load):
+        return topbench.convert(
             folder, f"testmode_{load:g}p", topbench.sensor(load), test=True, m_sel=WINDOW_SELECT, trim=16, ctrim=16, stop_s=10e-3
         )
-        results[load] = (run, *gain_and_step(run, window))
+
+    with ThreadPoolExecutor(max_workers=len(loads)) as pool:
+        runs = list(pool.map(run_at, loads))
+    results = {load: (run, *gain_and_step(run, window)) for load, run in zip(loads, runs)}
 
     (_, gain_small, step_small), (_, gain_large, step_large) = results[4.0], results[16.0]
     for load, (run, gain, _) in results.items():

@@ -8,26 +8,41 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hanoc import measure, spice, tester, topbench  # noqa: E402
 
 STANDARD_PF = 8.0
-WINDOW_SELECT = 3
+WINDOW = 256
+# slowest period at tt with the standard, with margin; the run length follows from it
+PERIOD_GUESS_S = 5.5e-6
 
 
 def main():
     folder = spice.signoff_files()[2]
-    window = 32 << WINDOW_SELECT
     standard = topbench.sensor(STANDARD_PF)
 
-    # The whole trim runs at CTRIM = 0, so the two oscillators never share a frequency.
-    first = topbench.convert(folder, "trim_pass1", standard, test=True, m_sel=WINDOW_SELECT, trim=16, ctrim=0, stop_s=15e-3)
-    chosen = tester.trim_codes(first.count, first.count_b, window, 16, 0)
-    second = topbench.convert(folder, "trim_pass2", standard, test=True, m_sel=WINDOW_SELECT, trim=chosen.trim, ctrim=0, stop_s=15e-3)
-    refined = tester.refine_trim(second.count, second.count_b, window, chosen.trim)
+    # The counts at M = 256 come from the transistors' periods and edges through the counter's
+    # window arithmetic, so that twenty seeds fit the time of a CI run. The co-simulated test mode
+    # at M = 256 is run by the convert bench. CTRIM stays at 0 throughout, so the oscillators never
+    # share a frequency.
+    first = topbench.periods(folder, "trim_pass1", standard, trim=tester.MID_CODE, ctrim=0, period_guess_s=PERIOD_GUESS_S)
+    count_a, count_b = first.test_counts(WINDOW)
+    chosen = tester.trim_codes(count_a, count_b, WINDOW, tester.MID_CODE, 0)
 
-    t1d, t1s, t2d, t2s = topbench.periods(folder, "residual_periods", standard, trim=refined.trim, ctrim=0)
-    before = 100.0 * (first.count * first.count_b) ** 0.5 / window - 100.0
+    second = first
+    if chosen.trim != tester.MID_CODE:
+        second = topbench.periods(folder, "trim_pass2", standard, trim=chosen.trim, ctrim=0, period_guess_s=PERIOD_GUESS_S)
+    count_a2, count_b2 = second.test_counts(WINDOW)
+    refined = tester.refine_trim(count_a2, count_b2, WINDOW, chosen.trim)
 
+    final = second
+    if refined.trim != chosen.trim:
+        final = topbench.periods(folder, "trim_pass3", standard, trim=refined.trim, ctrim=0, period_guess_s=PERIOD_GUESS_S)
+
+    before = 100.0 * (count_a * count_b) ** 0.5 / WINDOW - 100.0
+    print(f"pass1_na = {count_a}")
+    print(f"pass1_nb = {count_b}")
+    print(f"pass2_na = {count_a2}")
+    print(f"pass2_nb = {count_b2}")
     print(f"gain_before_pct = {before:.4f}")
     print(f"trim_code = {refined.trim}")
-    print(f"residual_pct = {measure.residual_pct(t1d, t1s, t2d, t2s):.4f}")
+    print(f"residual_pct = {measure.residual_pct(final.t1_direct, final.t1_swapped, final.t2_direct, final.t2_swapped):.4f}")
 
 
 if __name__ == "__main__":

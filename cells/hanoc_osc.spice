@@ -6,14 +6,14 @@
 * The source carries twice the sink current and never switches off. QB steers it to NODE while
 * charging and Q dumps it to VSS while the always-on sink discharges NODE, so the bias lines see
 * no current step at the edges.
-XMc PC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=55.7 l=6 ad=16.153 as=16.153 pd=111.98 ps=111.98 $ 4.6 bias units at the bias density, large for matching
+XMc PC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=69.6 l=6 ad=20.184 as=20.184 pd=139.78 ps=139.78 $ 5.8 bias units, sets three 20 pF periods at the slow corner under 50 us
 XMcc PD VSS PC VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, long enough to hold PC while PD swings
-XMsc PD QB NODE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes 2.5 uA at VH with 1.4 V on the gate
+XMsc PD QB NODE VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ passes 3 uA at VH with 1.4 V on the gate
 XMsd PD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, PD may sit at VSS
 
 * trim gate
 XMtd VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same W as bit 3, sets VBT for about 8 LSB
-XMtn VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.1 l=16 ad=1.479 as=1.479 pd=10.78 ps=10.78 $ about 50 nA, long so that its mismatch stays near 1 %
+XMtn VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=16 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ about 60 nA, scaled with the source, long so that its mismatch stays near 1 %
 
 * trim bits
 * Each bit is one device of its own, sized from simulation because narrow PMOS here carry far more
@@ -31,7 +31,7 @@ XMs4 TD4 TRIM4 PD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * reset sink, always on
 * At half the source current the sink's own mismatch cancels to first order in the period.
-XMk NODE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 2.5 VBN units, weak inversion, saturated at VL
+XMk NODE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=31.25 l=2 ad=9.0625 as=9.0625 pd=63.08 ps=63.08 $ 3.1 VBN units, weak inversion, saturated at VL
 
 * hold switch
 XMh NODE RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamps 30 pF through 200 ohm well within 1 us
@@ -47,11 +47,15 @@ XCgl VGL VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ holds VGL against the detect
 * upper threshold detector
 XMdh XHC NODE VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ weak inversion at VH, short for current per gate area
 XMch XH VGL XHC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, keeps the XH swing off NODE
-XMlh XH VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=6 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 0.4 bias unit, sets the VH trip current
+XMlh XH VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=2.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ shorter than XMll for more trip current on XH, still large for matching
 
 * lower threshold detector, common gate
-XMdl XL VGL NODE VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ turns on as NODE falls below VGL less its own VGS
-XMll XL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=6 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.2 bias unit, sets the VL trip current
+* XMcl isolates XL from the wide XMdl drain. Its gate is tied to VDD, which holds XLC near 1 V, just
+* below the XL trip level. Note that the XMll current flows into NODE near VL, so it must stay well
+* under the sink current or NODE stalls above the trip.
+XMdl XLC VGL NODE VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ turns on as NODE falls below VGL less its own VGS
+XMcl XL VDD XLC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, minimum width for little drain on XL
+XMll XL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=3 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ sets the VL trip current, large for matching
 
 * detector edges
 * Each detector drives the latch through a current-starved inverter, so the latch input is a ramp
@@ -60,11 +64,11 @@ XMll XL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=6 ad=0.696 as=0.696 pd=5.38 
 XMhp1 HP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.6 uA while SH rises
 XMhp2 SH XH HP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on XH
 XMhn2 SH XH HN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on XH
-XMhn1 HN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.25 uA while SH falls
+XMhn1 HN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, lifts the XH threshold
 XMlp1 LP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.6 uA while SL rises
 XMlp2 SL XL LP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on XL
 XMln2 SL XL LN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little load on XL
-XMln1 LN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.25 uA while SL falls
+XMln1 LN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, lifts the XL threshold
 
 * set-reset latch, Q high while discharging
 * RUN does not enter the latch: while the hold switch clamps NODE, the lower detector holds SL
@@ -81,7 +85,8 @@ XMb2n QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * offset compensation
 * Each edge of QB moves NODE towards the next threshold by CK VDD over the node's capacitance,
 * which cancels about half of the detector delays and node capacitance in the zero-load period.
-XCk NODE QB sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ 92 fF, sets the zero-load period near 3.3 % at the slow corner
+* The kick follows VDD while VH - VL shrinks at the fast corner, so the fast corner sets XCk.
+XCk NODE QB sky130_fd_pr__cap_mim_m3_1 w=6.95 l=6.95 $ about 97 fF, keeps the zero-load period above 0.5 % at the fast corner
 
 * output driver
 XMop OUT QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives 20 fF and one input in about 1 ns
@@ -109,6 +114,7 @@ Cwire_IRM IRM VSS 0.5f $ estimated wire load
 Cwire_XHC XHC VSS 0.5f $ estimated wire load
 Cwire_XH XH VSS 1f $ estimated wire load
 Cwire_XL XL VSS 1f $ estimated wire load
+Cwire_XLC XLC VSS 0.5f $ estimated wire load
 Cwire_HP HP VSS 0.3f $ estimated wire load
 Cwire_HN HN VSS 0.3f $ estimated wire load
 Cwire_LP LP VSS 0.3f $ estimated wire load

@@ -56,6 +56,40 @@ Mismatch
    The first sizing gave a gain sigma of 2.2 % over 20 seeds. Larger sink units, a source-to-sink
    ratio near 2 and larger VL reference devices brought it to 0.91 %.
 
+Period grew as the square root of the load
+   At tt the periods at 1, 4, 8, 20 and 30 pF (osc_period bench) fit T = 0.451 C - 0.097 + 0.241
+   sqrt(C) in us and pF to within 4 ns, so T(20 pF)/T(8 pF) is 2.384 and the count at 20 pF and
+   M = 32 lands near 76, at the edge of its row. A detector whose overdrive grows linearly with time
+   into an integrating node trips after sqrt(2 Cnode dV/(gm slope)), which grows as sqrt(C). The
+   lower detector's drain node (about 16 fF, 100 nA) is the slowest. Measured at the latch inputs,
+   the lower detector overshoots by about 32 mV at 8 pF and the upper by 18 mV.
+
+   A cascode (XMcl, gate at VDD) now hides the wide XMdl drain from XL, the upper load is shorter
+   (W 3.6, L 2.25), the lower load is W 4.8 L 3, the current-starved inverters' sinks are weaker
+   (W 1, L 4) and the kick capacitor grew to about 97 fF. At tt the fit is now a = 0.598, b = -0.051,
+   c = 0.146 and T(20 pF)/T(8 pF) is 2.439. On the way:
+
+   - Loads of W 0.42 L 1 halved c (T(20)/T(8) = 2.450), but raised the gain mismatch to 1.56 % per
+     oscillator, because at that size the trip current mismatches by several percent.
+   - A lower load of W 4.8 L 1.5 stopped the oscillator. The common-gate detector's current flows
+     into NODE near VL and outgrew the sink.
+   - An upper load of W 4.8 L 1.5 lifted VH by about 35 mV, which would put the slow corner's peak
+     above 0.55 V. A wider XMdh to pull it back added fixed NODE capacitance and gained nothing.
+   - With fast detectors, a kick capacitor of 6.2 to 7.5 um gave false flips at 1 and 4 pF. The
+     kick lands on about 0.33 pF behind the 200 ohm, and NODE spikes by about 0.4 V for 70 ps.
+   - The kick charge follows VDD while VH - VL does not, so the fast corner sets the largest
+     kick. At 110 fF the zero-load period at fast fell to 0.01 %.
+   - Starved-inverter sinks of W 0.42 L 8 let the inverters conduct through on slow edges and raised
+     the supply to 7.5 uA.
+
+Slow-corner start-up, again
+   The faster detectors widened the swing (VL fell from 0.147 to 0.116 V at tt), and the 20 pF period
+   at the slow corner grew to 19.1 us. The top-level start-up bench then read 55.4 us at slow: the
+   last edge before the supply reached 1.4 V came 1.9 us early, so the rule needed almost three
+   periods. The charging source, the sink and the trim reference were scaled up by 1.25 together,
+   which brings the period to 15.3 us, three periods to 46 us, and costs 0.7 uA an oscillator at tt.
+   T(20 pF)/T(8 pF) fell from 2.439 to 2.427, because the detector delays did not scale.
+
 Switch box and CREF
 -------------------
 
@@ -76,4 +110,31 @@ Tolerances moved the period
    At ngspice's default tolerances the period of the first oscillator moved by up to 14 % with the
    maximum step (4.24 us at 10 ns, 3.67 us at 50 ns), and tight tolerances cost 2.3 s of CPU per
    microsecond of two oscillators. The cause is timing decided by nodes that move with nA currents on
-   fF capacitances, which the charge-based truncation-error control does not see.
+   fF capacitances, which the charge-based truncation-error control does not see. Every run now uses
+   reltol = 2e-4, trtol = 2.5 and chgtol = 1e-16 with a 50 ns step limit. On the core at 8 pF these
+   agree with Gear integration to 0.005 % in the period ratio. Raising trtol to 4 moved the ratio
+   by 1.4 %, and reltol = 1e-3 shortened one period by 14 %.
+
+Bias current read at the supply pin
+   The top-level start-up bench first read the bias from its supply pin and gave 469 us at tt,
+   because the pin also carries the oscillator edges through the bias-line decoupling. It now reads
+   a probe unit of the charging source on VBP, as the block bench does, and gives 0 us.
+
+Clock edges cost as much as the oscillators
+   With a transistor buffer on each controller input, every 5 ns CLK edge cost about 250 time
+   points, and 20 us of an idle top level took 13588 points. The controller's inputs now go straight
+   to the co-simulation bridges (2372 points). Even so, a 1 MHz CLK doubles the cost of a
+   conversion (41733 points in 150 us against about 23000 for the core alone), so the co-simulated
+   benches clock at 32.768 kHz.
+
+Start pulse lost in reset
+   At 32.768 kHz the controller leaves reset two CLK edges after RST_N rises, 61 us later. A START
+   pulse at 30 us was inside that time, so no conversion began and DONE never rose. The benches now
+   raise START four CLK periods after reset and hold it over two rising edges.
+
+Test mode too slow for twenty seeds
+   A co-simulated test-mode pass at M = 256 is two windows of 256 periods, about 2.2 ms of two
+   oscillators and 20 minutes of one core. Twenty seeds with two passes would take hours on eight
+   cores. The trim bench therefore takes its counts at M = 256 from each seed's own transistor
+   periods and first edges through the counter's window arithmetic (hanoc.measure.window_count),
+   and the convert bench keeps one co-simulated pass at every corner.

@@ -34,8 +34,10 @@ Findings of the first review
      - high
      - RUN drops only after the OSC2-domain enable has fallen and that has been seen back in the CLK
        domain.
-     - ``tests/test_ctrl_cosim.py`` (controller in ngspice with ideal oscillators, real periods), the
-       ``convert`` and ``trim`` benches. The self-checking logic bench at 1 MHz comes with the model.
+     - ``tests/test_ctrl_cosim.py`` (controller in ngspice with ideal oscillators, real periods) and
+       the ``convert`` and ``testmode`` benches (controller with the transistor core, CLK at
+       32.768 kHz). The self-checking logic bench at 1 MHz comes with the model, which is not built
+       yet.
    * - 3
      - At 32.768 kHz and M = 32 a 1 pF window is shorter than one CLK period and was missed.
      - medium
@@ -48,8 +50,9 @@ Findings of the first review
      - high
      - Trim units are devices of their own. The tester uses the gain of every code measured at tt and
        takes a second test-mode pass that may step TRIM by one.
-     - ``trim`` bench, 20 seeds at tt (row residual_mismatch). ``tests/test_tester.py`` with
-       nonuniform steps.
+     - ``trim`` bench, 20 seeds at tt (row residual_mismatch), with both passes. Its counts at M = 256
+       come from each seed's transistor periods through the counter's window arithmetic, because a
+       co-simulated pass costs about 20 minutes. ``tests/test_tester.py`` with nonuniform steps.
    * - 5
      - With CX open the swapped count near 28 M reads as a valid 0.28 pF.
      - medium
@@ -104,8 +107,9 @@ Findings of the first review
        slower one, that period fell inside the window.
      - medium
      - The window opens on the first OSC1 edge after both oscillators have completed a period.
-     - ``tests/test_ctrl_cosim.py`` (edge times from a controller dump), ``convert`` bench. The logic
-       bench at 1 pF and 30 pF comes with the model.
+     - ``tests/test_ctrl_cosim.py`` (edge times from a controller dump) and the ``convert`` bench,
+       whose test-mode pass at CTRIM = 0 has OSC2 as the faster oscillator. The logic bench at 1 pF
+       and 30 pF comes with the model, which is not built yet.
 
 Cases from the second reading
 -----------------------------
@@ -124,12 +128,16 @@ Cases from the second reading
        TRIM by about four codes and leaves a gain error above 1 %.
      - high
      - The tester procedure refuses any pair whose smaller count is below 150. In the field the test
-       mode is rerun with the sensor connected only at M = 1024.
-     - ``tests/test_tester.py`` (the pair 39, 1645 is refused).
+       mode is rerun with the sensor connected only at M = 1024, as the datasheet states.
+     - ``tests/test_tester.py`` (the pair 39, 1645 is refused). The model bench, which is not built
+       yet, must carry the field rerun at M = 1024 with 1 pF.
    * - B
      - With a load equal to CREF both oscillators run at one frequency. Correlated quantisation hides
        gain error from both counts, and the two oscillators can lock on a shared supply.
      - high
-     - Both test-mode passes of the trim run at CTRIM = 0 (CREF near 6.4 pF), and the residual periods
-       are measured at that setting with a bond-wire supply impedance.
-     - ``trim`` and ``convert`` benches.
+     - Every test-mode pass of the trim runs at CTRIM = 0 (CREF near 6.4 pF), so the standard's
+       oscillator runs about 20 % slower than the other, and the residual periods are measured at that
+       setting with a bond-wire supply impedance (1 ohm, 1 nH, 0.5 ohm).
+     - ``trim`` bench (residual from periods at CTRIM = 0) and ``convert`` bench (co-simulated pass
+       at CTRIM = 0). Locking at equal frequencies still matters for a sensor near 8 pF in normal
+       conversions. It has not been simulated over a beat period and belongs to the model bench.

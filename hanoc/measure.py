@@ -145,3 +145,21 @@ def gain_ratio(t1_direct, t1_swapped, t2_direct, t2_swapped):
 def residual_pct(t1_direct, t1_swapped, t2_direct, t2_swapped):
     """Magnitude of the gain mismatch left between the oscillators, in percent."""
     return 100.0 * abs(gain_ratio(t1_direct, t1_swapped, t2_direct, t2_swapped) - 1.0)
+
+
+def window_count(open_s, window_periods, osc1_period_s, osc2_edge_s, osc2_period_s):
+    """OSC2 rising edges inside a window of whole OSC1 periods that opens at open_s.
+
+    Both oscillators are taken as periodic from their measured edges: OSC2 rises at
+    osc2_edge_s + k * osc2_period_s. An edge at the opening is outside the window, one at the
+    closing inside, as in the counter.
+    """
+    values = (open_s, osc1_period_s, osc2_edge_s, osc2_period_s)
+    if any(not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        raise MeasurementError("window times must be finite numbers")
+    if osc1_period_s <= 0 or osc2_period_s <= 0:
+        raise MeasurementError("periods must be positive")
+    if not isinstance(window_periods, int) or window_periods < 1:
+        raise MeasurementError("the window must hold a whole positive number of periods")
+    close_s = open_s + window_periods * osc1_period_s
+    return math.floor((close_s - osc2_edge_s) / osc2_period_s) - math.floor((open_s - osc2_edge_s) / osc2_period_s)

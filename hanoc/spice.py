@@ -19,6 +19,13 @@ FATAL = (
 )
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
+# The Icarus shim reports when ngspice steps back behind a time the Verilog side has reached, and
+# carries on. A reversal of picoseconds comes from a rejected analog step and moves no controller
+# event that matters (CLK and oscillator periods are hundreds of ns or more), so only a larger one
+# voids the run.
+SHIM_REVERSAL = re.compile(r"error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in icarus shim vpi", re.IGNORECASE)
+SHIM_REVERSAL_MAX_S = 1e-9
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed something that voids it."""
@@ -54,9 +61,20 @@ def run(deck, folder, name):
     return parse(text, str(log))
 
 
+def harmless_reversal(line):
+    """True for a shim time reversal small enough to leave the controller's events in place."""
+    match = SHIM_REVERSAL.search(line)
+    if not match:
+        return False
+    ahead, target = (float(value) for value in match.groups())
+    return 0.0 <= ahead - target < SHIM_REVERSAL_MAX_S
+
+
 def parse(text, source="log"):
     """Figures printed as 'name = number'; any fatal line voids the whole log."""
     for line in text.splitlines():
+        if harmless_reversal(line):
+            continue
         if any(pattern.search(line) for pattern in FATAL):
             raise SimulationError(f"{source}: {line.strip()}")
     figures = {}

@@ -2,10 +2,17 @@
 
 from dataclasses import dataclass
 
-from . import spice
+from . import measure, spice
 
 COUNT_BITS = 14
-CLOCK_HZ = 1e6
+# A 32.768 kHz watch crystal, the slowest clock the controller takes. Each clock edge costs the
+# simulator tens of time points, so at 1 MHz the clock alone doubles the run time.
+CLOCK_HZ = 32768
+RESET_RELEASE_S = 5e-6
+# The controller leaves reset two CLK edges after RST_N rises, so START comes four periods later
+# and stays high over two rising edges.
+START_S = RESET_RELEASE_S + 4 / CLOCK_HZ
+START_HIGH_S = 2 / CLOCK_HZ
 
 
 @dataclass(frozen=True)
@@ -36,7 +43,7 @@ def deck(title, load, *, test, m_sel, trim, ctrim, stop_s, vvp=None, save_supply
     """A deck that resets the IP, starts one conversion or test-mode run and reads the result at DONE."""
     header, netlist, _ = spice.signoff_files()
     vvp = vvp or str(spice.ROOT / "build" / "rtl" / "hanoc_ctrl.vvp")
-    start_s = 30e-6
+    start_s = START_S
     return f"""* {title}
 .include {header}
 .include {netlist}
@@ -64,11 +71,11 @@ XDUT vdd_ip 0 cx en clk rst_n start test m_sel2 m_sel1 m_sel0
 * pins driven through 1 kohm with 5 ns edges
 Ven en_src 0 pwl(0 0 100n {{vdd}})
 Ren en_src en 1k
-Vrst rst_src 0 pwl(0 0 5u 0 5.005u {{vdd}})
+Vrst rst_src 0 pwl(0 0 {RESET_RELEASE_S:.4g} 0 {RESET_RELEASE_S + 5e-9:.4g} {{vdd}})
 Rrst rst_src rst_n 1k
 Vclk clk_src 0 pulse(0 {{vdd}} 0.5u 5n 5n {0.5 / CLOCK_HZ - 5e-9:.4g} {1 / CLOCK_HZ:.4g})
 Rclk clk_src clk 1k
-Vstart start_src 0 pwl(0 0 {start_s:.4g} 0 {start_s + 5e-9:.4g} {{vdd}} {start_s + 3e-6:.4g} {{vdd}} {start_s + 3.005e-6:.4g} 0)
+Vstart start_src 0 pwl(0 0 {start_s:.4g} 0 {start_s + 5e-9:.4g} {{vdd}} {start_s + START_HIGH_S:.4g} {{vdd}} {start_s + START_HIGH_S + 5e-9:.4g} 0)
 Rstart start_src start 1k
 Vtest test_src 0 {"{vdd}" if test else "0"}
 Rtest test_src test 1k
@@ -135,8 +142,8 @@ def convert(folder, name, load, *, test, m_sel, trim, ctrim, stop_s):
 def periods_deck(title, load, *, trim, ctrim, cycles, period_guess_s):
     """Bias and core with RUN high: mean periods of both oscillators, direct then swapped."""
     header, netlist, _ = spice.signoff_files()
-    first, last = 4, 4 + cycles
-    stop_s = 4e-6 + (last + 4) * period_guess_s
+    first, last = 3, 3 + cycles
+    stop_s = 4e-6 + (last + 2) * period_guess_s
     return f"""* {title}
 .include {header}
 .include {netlist}
@@ -191,9 +198,13 @@ while side lt 2
     if side eq 0
       echo "t1_direct = $&p1"
       echo "t2_direct = $&p2"
+      echo "edge1_direct = $&a1"
+      echo "edge2_direct = $&a2"
     else
       echo "t1_swapped = $&p1"
       echo "t2_swapped = $&p2"
+      echo "edge1_swapped = $&a1"
+      echo "edge2_swapped = $&a2"
     end
   else
     echo "error: an oscillator stopped before {last} periods"
@@ -205,11 +216,33 @@ end
 """
 
 
-def periods(folder, name, load, *, trim, ctrim, cycles=20, period_guess_s=20e-6):
+@dataclass(frozen=True)
+class Periods:
+    t1_direct: float
+    t1_swapped: float
+    t2_direct: float
+    t2_swapped: float
+    edge1_direct: float
+    edge1_swapped: float
+    edge2_direct: float
+    edge2_swapped: float
+
+    def test_counts(self, window):
+        """nA and nB that the counter reads from these oscillators, its window opening on the
+        OSC1 edge where the periods were first measured."""
+        count_a = measure.window_count(self.edge1_direct, window, self.t1_direct, self.edge2_direct, self.t2_direct)
+        count_b = measure.window_count(self.edge1_swapped, window, self.t1_swapped, self.edge2_swapped, self.t2_swapped)
+        return count_a, count_b
+
+
+def periods(folder, name, load, *, trim, ctrim, cycles=10, period_guess_s=20e-6):
     figures = spice.run(
         periods_deck(name, load, trim=trim, ctrim=ctrim, cycles=cycles, period_guess_s=period_guess_s), folder, name
     )
-    return spice.require(figures, "t1_direct", "t1_swapped", "t2_direct", "t2_swapped")
+    return Periods(*spice.require(
+        figures, "t1_direct", "t1_swapped", "t2_direct", "t2_swapped",
+        "edge1_direct", "edge1_swapped", "edge2_direct", "edge2_swapped",
+    ))
 
 
 def sensor(capacitance_pf):

@@ -87,3 +87,40 @@ def test_bad_periods_are_refused():
         measure.gain_ratio(1.0, -1.0, 1.0, 1.0)
     with pytest.raises(MeasurementError):
         measure.gain_ratio(1.0, float("nan"), 1.0, 1.0)
+
+
+def test_window_count_known_answer():
+    # 256 periods of 4 us hold 1024 us, which is 320 periods of 3.2 us
+    assert measure.window_count(10e-6, 256, 4e-6, 10.5e-6, 3.2e-6) == 320
+    # twice the OSC2 period halves the count
+    assert measure.window_count(10e-6, 256, 4e-6, 10.5e-6, 6.4e-6) == 160
+
+
+def test_window_count_edges_and_phase():
+    # an OSC2 edge exactly at the opening is not counted, one at the closing is
+    assert measure.window_count(0.0, 4, 1.0, 0.0, 1.0) == 4
+    # a ratio of 2.5 reads 2 or 3 by phase, and never the other way round
+    assert measure.window_count(0.0, 1, 2.5, 0.1, 1.0) == 3
+    assert measure.window_count(0.0, 1, 2.5, 0.9, 1.0) == 2
+
+
+def test_window_count_with_an_edge_before_or_after_the_opening():
+    early = measure.window_count(20.0, 10, 1.0, 0.25, 0.7)
+    late = measure.window_count(20.0, 10, 1.0, 40.25, 0.7)
+    assert early == late == 14
+
+
+@pytest.mark.parametrize(
+    "arguments",
+    [
+        (0.0, 256, 0.0, 0.0, 1.0),
+        (0.0, 256, 1.0, 0.0, -1.0),
+        (0.0, 0, 1.0, 0.0, 1.0),
+        (0.0, 2.5, 1.0, 0.0, 1.0),
+        (float("nan"), 256, 1.0, 0.0, 1.0),
+        ("1e-6", 256, 1.0, 0.0, 1.0),
+    ],
+)
+def test_window_count_refuses_bad_input(arguments):
+    with pytest.raises(measure.MeasurementError):
+        measure.window_count(*arguments)
