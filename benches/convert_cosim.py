@@ -9,7 +9,6 @@ from hanoc import spice, tester, topbench  # noqa: E402
 
 STANDARD_PF = 8.0
 TRIM_WINDOW_SELECT = 3
-CONVERT_WINDOW_SELECT = 0
 
 
 def main():
@@ -26,19 +25,14 @@ def main():
         raise spice.SimulationError("the test-mode pass raised a flag")
     chosen = tester.trim_codes(first.count, first.count_b, window, tester.MID_CODE, 0, standard_pf=STANDARD_PF)
 
-    result = topbench.convert(
-        folder, "convert_20p", topbench.sensor(20.0), test=False, m_sel=CONVERT_WINDOW_SELECT,
-        trim=chosen.trim, ctrim=chosen.ctrim, stop_s=5e-3,
-    )
-    if result.swapped or result.overflow or result.timeout or result.open_sensor:
-        raise spice.SimulationError("the 20 pF conversion raised a flag")
+    count = topbench.direct_count(folder, "convert_20p", 20.0, trim=chosen.trim, ctrim=chosen.ctrim)
 
     print(f"pass1_na = {first.count}")
     print(f"pass1_nb = {first.count_b}")
     print(f"trim_code = {chosen.trim}")
     print(f"ctrim_code = {chosen.ctrim}")
     print(f"cref_code0_pf = {chosen.cref_pf:.4f}")
-    print(f"count = {result.count}")
+    print(f"count = {count}")
 
 
 if __name__ == "__main__":

@@ -34,13 +34,13 @@ resolution better than 1/M. Cx is then CREF n/M (direct) or CREF M/n (swapped).
      - conversion at 30 pF, tt
    * - 0
      - 32
-     - about 0.6 ms
+     - about 0.5 ms
    * - 3
      - 256
-     - about 4.8 ms
+     - about 3.8 ms
    * - 5, 6, 7
      - 1024
-     - about 19 ms
+     - about 15 ms
 
 The count saturates at 16383 and sets OVF. A swapped count above 16 M (Cx below about 0.5 pF, an open
 sensor) sets OPEN. A phase longer than 65536 CLK cycles (a shorted sensor) ends with TIMEOUT.
@@ -150,9 +150,10 @@ Known limits of this release
 ----------------------------
 
 The period is not exactly proportional to the load. At tt the periods at 1 to 30 pF fit
-T = 0.597 C - 0.051 + 0.146 sqrt(C) (us, pF) to within 9 ns, because the detectors trip later on a
-slower ramp. After a trim with the 8 pF standard the count at 20 pF therefore reads about 2.5 % low
-(78 rather than 80 at M = 32), and the curve costs linearity over 1 to 30 pF. The model, when it is
+T = 0.476 C - 0.045 + 0.139 sqrt(C) (us, pF) to within 7 ns, because the detectors trip later on a
+slower ramp. T(20 pF)/T(8 pF) is 2.427 at tt, 2.421 at slow and 2.422 at fast (osc_period bench). After
+a trim with the 8 pF standard the count at 20 pF therefore reads about 3 % low (77 to 78 rather than
+80 at M = 32), and the curve costs linearity over 1 to 30 pF. The model, when it is
 built, will show what that costs in ENOB.
 
 A leaky sensor steals charging current. A 100 Mohm leak costs about 0.5 % of gain at 1 uA, and this

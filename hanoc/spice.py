@@ -44,10 +44,20 @@ def signoff_files():
 
 
 def run(deck, folder, name):
-    """Write deck to folder/name.sp, run ngspice in batch on one thread, return its figures."""
+    """Write deck to folder/name.sp, run ngspice in batch, return its figures.
+
+    ngspice takes its start-up file from the folder that signoff names in SPICE_USERINIT_DIR (one
+    thread, the kit's HSPICE compatibility, no model-check abort). A .spiceinit in the run folder
+    would replace it, so none may be there.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    init_dir = Path(environment("SPICE_USERINIT_DIR"))
+    if not (init_dir / ".spiceinit").is_file():
+        raise SimulationError(f"{init_dir} holds no .spiceinit")
+    local_init = folder / ".spiceinit"
+    if local_init.exists() and local_init.resolve() != (init_dir / ".spiceinit").resolve():
+        raise SimulationError(f"{local_init} would replace the start-up file in {init_dir}")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"

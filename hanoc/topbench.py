@@ -139,6 +139,14 @@ def convert(folder, name, load, *, test, m_sel, trim, ctrim, stop_s):
     return Conversion(int(count), int(count_b), bool(swapped), bool(overflow), bool(open_sensor), bool(timeout), done_s, supply_ua)
 
 
+def direct_count(folder, name, capacitance_pf, *, trim, ctrim, m_sel=0, stop_s=5e-3):
+    """The count of one normal conversion, which must end direct and raise no flag."""
+    result = convert(folder, name, sensor(capacitance_pf), test=False, m_sel=m_sel, trim=trim, ctrim=ctrim, stop_s=stop_s)
+    if result.swapped or result.overflow or result.timeout or result.open_sensor:
+        raise spice.SimulationError(f"the {capacitance_pf:g} pF conversion raised a flag")
+    return result.count
+
+
 def periods_deck(title, load, *, trim, ctrim, cycles, period_guess_s):
     """Bias and core with RUN high: mean periods of both oscillators, direct then swapped."""
     header, netlist, _ = spice.signoff_files()
