@@ -111,7 +111,98 @@ Pins
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+Each figure is from the schematic with estimated wire loads, from the run ``signoff run -j 8
+signoff/hanoc.toml`` at commit b3096ca unless its line names another bench. Corners: tt is tt,
+1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high resistors and capacitors; fast is ff, 1.95 V, 70 C
+with low resistors and capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - condition
+     - tt
+     - slow
+     - fast
+     - limit
+   * - count after trim
+     - Cx = 20 pF, M = 32
+     - 79
+     - 78
+     - 79
+     - 76 to 84 at tt, 75 to 85
+   * - zero-load period over T(8 pF)
+     - worse oscillator, through the switch box
+     - 1.52 %
+     - 2.65 %
+     - 1.33 %
+     - at most 5 %
+   * - gain mismatch after trim
+     - worst of 20 seeds, from periods
+     - 0.205 %
+     -
+     -
+     - at most 0.5 %
+   * - gain mismatch before trim
+     - 20 seeds, from test-mode counts at M = 256
+     - -2.48 to +3.42 %, sigma 1.38 %
+     -
+     -
+     -
+   * - oscillator start-up
+     - 1 ms ramp, 20 pF, after 1.4 V
+     - 23.4 us
+     - 36.9 us
+     - 14.1 us
+     - at most 50 us
+   * - bias start-up
+     - same ramp, to 90 % of final current
+     - 7.2 us
+     - 0
+     - 0
+     - at most 50 us
+   * - supply power, analog part
+     - converting 30 pF, M = 32
+     - 14.4 uW
+     -
+     -
+     - at most 50 uW
+   * - switch on-resistance
+     - 0 to 0.55 V
+     -
+     - 1544 ohm
+     -
+     - at most 2000 ohm
+   * - test-mode gain, 4 pF against 16 pF
+     - M = 64
+     - 0.29 steps
+     -
+     -
+     - at most 1 step
+   * - period at 8 pF
+     - osc_period bench, one oscillator
+     - 4.15 us
+     - 6.34 us
+     - 2.57 us
+     -
+   * - T(20 pF)/T(8 pF)
+     - osc_period bench
+     - 2.427
+     - 2.421
+     - 2.422
+     -
+   * - supply current, one oscillator
+     - osc_period bench
+     - 3.7 uA
+     - 2.6 uA
+     - 5.6 uA
+     -
+   * - TRIM step
+     - tt, trim_table bench
+     - 0.26 to 0.40 % a code, monotonic
+     -
+     -
+     -
 
 Blocks
 ------
@@ -151,10 +242,14 @@ Known limits of this release
 
 The period is not exactly proportional to the load. At tt the periods at 1 to 30 pF fit
 T = 0.476 C - 0.045 + 0.139 sqrt(C) (us, pF) to within 7 ns, because the detectors trip later on a
-slower ramp. T(20 pF)/T(8 pF) is 2.427 at tt, 2.421 at slow and 2.422 at fast (osc_period bench). After
-a trim with the 8 pF standard the count at 20 pF therefore reads about 3 % low (77 to 78 rather than
-80 at M = 32), and the curve costs linearity over 1 to 30 pF. The model, when it is
-built, will show what that costs in ENOB.
+slower ramp. T(20 pF)/T(8 pF) is 2.427 at tt, 2.421 at slow and 2.422 at fast (osc_period bench). The
+period ratio alone puts the count at 20 pF and M = 32 at 77.7 rather than 80 at tt. The trimmed
+conversions read 78 and 79, with CTRIM rounding and the count's phase on top. The curve also costs
+linearity over 1 to 30 pF, and the model, when it is built, will show what that costs in ENOB.
+
+Near Cx = CREF both oscillators run at one frequency on a shared supply and bias, and they could pull
+each other into lock. That has not been simulated over a beat period. The trim avoids it by running
+at CTRIM = 0.
 
 A leaky sensor steals charging current. A 100 Mohm leak costs about 0.5 % of gain at 1 uA, and this
 is not trimmed.

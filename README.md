@@ -33,10 +33,25 @@ schematic with estimated wire loads. The core is not drawn yet, so there is no e
 the real-number model is not built yet, so there is no model column. The pending list
 (signoff/pending) holds every row that is not met or not built, and CI prints it.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | view |
+|---|---|---|---|---|---|
+| count_20p_typical: count at 20 pF, M = 32, after trim | 76 to 84 counts | 79 | | | schematic |
+| count_20p: the same at every corner | 75 to 85 counts | 79 | 78 | 79 | schematic (row asks extracted) |
+| zero_cap_period: zero-load period over T(8 pF) | at most 5 % | 1.52 | 2.65 | 1.33 | schematic (row asks extracted) |
+| residual_mismatch: worst of 20 seeds after trim | at most 0.5 % | 0.205 | | | schematic |
+| oscillator_startup: later oscillator after 1.4 V | at most 50 us | 23.4 | 36.9 | 14.1 | schematic |
+| bias_startup: bias current to 90 % after 1.4 V | at most 50 us | 7.2 | 0 | 0 | schematic |
+| power: converting 30 pF, analog part | at most 50 uW | 14.4 | | | schematic |
+| switchbox_ron (project row) | at most 2000 ohm | | 1544 | | schematic |
+| testmode_load_agnostic (project row), M = 64 | at most 1 step | 0.29 | | | schematic |
+| enob, enob_stretch, model_agreement | 7.5 bits, 8.5 bits, 1 % | not built | | | model |
+| logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built | | | logic |
 
-Runs are `signoff sim signoff/hanoc.toml BENCH --corner CORNER` on the schematic, from the commit
-that holds this table. The same benches run in CI through `signoff run signoff/hanoc.toml`.
+All figures come from one run, `signoff run -j 8 signoff/hanoc.toml` at commit b3096ca, which ended in
+SIGNOFF OPEN (every failure on the pending list) after 39 minutes on 8 cores. The convert bench takes
+its trim counts at M = 256 from the transistors' periods through the counter's window arithmetic and
+runs the 20 pF conversion with the controller co-simulated. The trim bench does the same for its
+counts. The test-mode row runs the controller co-simulated in test mode.
 
 ## Set-up and use
 
@@ -49,8 +64,11 @@ make convert     # trims with the 8 pF standard at M = 256, converts 20 pF at M 
 make test        # Python tests, then signoff run on every configuration in signoff/
 ```
 
-`make convert` takes about 25 minutes on one core, most of it the co-simulated test mode at
-M = 256. `make test` is what CI runs (.ci/run), about CI_MINUTES minutes on 8 cores.
+`make convert` takes about 10 minutes on one core. `make test` is what CI runs (.ci/run). It takes
+about 41 minutes on 8 cores, over the 30 minutes we aim at, mostly because the two co-simulated
+test-mode runs (about 16 minutes) start last. `make convert-cosim` runs the convert bench with a
+co-simulated test-mode pass at M = 256 instead, about 45 minutes at tt; its result is not recorded
+yet.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, which is the state of this first schematic release.
