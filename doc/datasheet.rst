@@ -60,7 +60,9 @@ CTRIM from nA/nB. A second pass at the chosen codes (``--second-pass``) may step
 refuses any pair whose smaller count is below 150, a count at its limit and codes out of range.
 
 At production test, the trim runs with the 8 pF standard at M = 256 and CTRIM = 0, so the two
-oscillators run at clearly different frequencies during the trim. In the field the test mode may be
+oscillators run at clearly different frequencies during the trim. At tt this reads nA = 315 and nB = 208
+(schematic, co-simulated controller, ``make convert-cosim`` at commit b3096ca), and the procedure
+keeps TRIM at 16 and sets CTRIM to 15. In the field the test mode may be
 rerun with the sensor connected to follow supply and temperature, but only at M = 1024. At
 M = 256 a 1 pF sensor gives nA near 40, where one count moves TRIM by several codes.
 

@@ -133,8 +133,10 @@ Start pulse lost in reset
    raise START four CLK periods after reset and hold it over two rising edges.
 
 Test mode too slow for twenty seeds
-   A co-simulated test-mode pass at M = 256 is two windows of 256 periods, about 2.2 ms of two
-   oscillators and 20 minutes of one core. Twenty seeds with two passes would take hours on eight
+   A co-simulated test-mode pass at M = 256 is two windows of 256 periods, about 2.7 ms of two
+   oscillators and 45 minutes of one core. Twenty seeds with two passes would take hours on eight
    cores. The trim bench therefore takes its counts at M = 256 from each seed's own transistor
    periods and first edges through the counter's window arithmetic (hanoc.measure.window_count),
-   and the convert bench keeps one co-simulated pass at every corner.
+   and the convert bench does the same before its co-simulated 20 pF conversion. The co-simulated pass
+stays as ``make convert-cosim``. At tt it read nA = 315 and nB = 208, exactly the pair from the window
+arithmetic.

@@ -52,7 +52,8 @@ Findings of the first review
        takes a second test-mode pass that may step TRIM by one.
      - ``trim`` bench, 20 seeds at tt (row residual_mismatch), with both passes. Its counts at M = 256
        come from each seed's transistor periods through the counter's window arithmetic, because a
-       co-simulated pass costs about 20 minutes. ``tests/test_tester.py`` with nonuniform steps.
+       co-simulated pass costs about 45 minutes. At tt the co-simulated pass (``make
+       convert-cosim``) read the same pair, 315 and 208. ``tests/test_tester.py`` with nonuniform steps.
    * - 5
      - With CX open the swapped count near 28 M reads as a valid 0.28 pF.
      - medium
