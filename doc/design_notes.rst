@@ -140,3 +140,15 @@ Test mode too slow for twenty seeds
    and the convert bench does the same before its co-simulated 20 pF conversion. The co-simulated pass
 stays as ``make convert-cosim``. At tt it read nA = 315 and nB = 208, exactly the pair from the window
 arithmetic.
+
+Command benches lost the kit's start-up file
+   The deck builders wrote their own .spiceinit into each run folder. That replaced the one signoff
+   puts there, so the command benches ran without HSPICE compatibility and with model checks on,
+   and at the slow corner a start-up PMOS of the bias (W 0.42, L 20) aborted on a kit bin with a
+   negative Pclm. The builders now keep signoff's file and refuse to run without it.
+
+Time reversal in the Icarus shim
+   A co-simulated test-mode run stopped on "time reversal (0.00109922309->0.001099223081) in Icarus
+   Shim VPI". The shim prints this when ngspice rejects an analog step after the Verilog side has
+   moved on, here by 9 ps, and then carries on. Reversals under 1 ns are now accepted and larger
+   ones still void the run.
