@@ -65,8 +65,8 @@ make test        # Python tests, then signoff run on every configuration in sign
 ```
 
 `make convert` takes about 10 minutes on one core. `make test` is what CI runs (.ci/run). It took
-38 minutes on 8 cores in a fresh clone, over the 30 minutes we aim at, mostly because the two co-simulated
-test-mode runs (about 16 minutes) start last. `make convert-cosim` runs the convert bench with a
+31 and 38 minutes on 8 cores in two fresh clones, at or over the 30 minutes we aim at, mostly because
+the two co-simulated test-mode runs (about 16 minutes) start last. `make convert-cosim` runs the convert bench with a
 co-simulated test-mode pass at M = 256 instead, about 55 minutes at tt. At commit b3096ca it read
 nA = 315 and nB = 208 (schematic, tt), the same pair that the window arithmetic gives, chose TRIM 16
 and CTRIM 15, and converted 20 pF to 79.
