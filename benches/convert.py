@@ -19,7 +19,7 @@ def main():
     guess = PERIOD_GUESS_S.get(spice.environment("SIGNOFF_CORNER"), 9e-6)
 
     # The test-mode counts at M = 256 come from the transistors' periods and first edges through
-    # the counter's window arithmetic. A co-simulated pass costs about 40 minutes of one core; it is
+    # the counter's window arithmetic. A co-simulated pass costs about 45 minutes of one core; it is
     # the convert_cosim bench (make convert-cosim). CTRIM stays at 0 for the counts, so OSC2 never
     # runs at the standard's frequency.
     first = topbench.periods(folder, "trim_pass1", standard, trim=tester.MID_CODE, ctrim=0, period_guess_s=guess)

@@ -17,7 +17,7 @@ def main():
     standard = topbench.sensor(STANDARD_PF)
 
     # One co-simulated test-mode pass at CTRIM = 0, so OSC2 never runs at the standard's frequency.
-    # A pass costs about 40 minutes of one core, so there is no second one.
+    # A pass costs about 45 minutes of one core, so there is no second one.
     first = topbench.convert(
         folder, "trim_pass1", standard, test=True, m_sel=TRIM_WINDOW_SELECT, trim=tester.MID_CODE, ctrim=0, stop_s=15e-3
     )

@@ -19,8 +19,8 @@ def main():
 
     # The counts at M = 256 come from the transistors' periods and edges through the counter's
     # window arithmetic, so that twenty seeds fit the time of a CI run. The co-simulated test mode
-    # at M = 256 is run by the convert bench. CTRIM stays at 0 throughout, so the oscillators never
-    # share a frequency.
+    # at M = 256 is the convert_cosim bench (make convert-cosim). CTRIM stays at 0 throughout, so the
+    # oscillators never share a frequency.
     first = topbench.periods(folder, "trim_pass1", standard, trim=tester.MID_CODE, ctrim=0, period_guess_s=PERIOD_GUESS_S)
     count_a, count_b = first.test_counts(WINDOW)
     chosen = tester.trim_codes(count_a, count_b, WINDOW, tester.MID_CODE, 0)
