@@ -30,12 +30,24 @@ pytest: setup rtl
 # The README's test command: own tests first, then every configuration in signoff/
 test: pytest signoff
 
+# The pending list comes first and the verdicts last: each configuration's SIGNOFF line and the groups
+# that failed, also written to build/logs/verdicts for .ci/run to repeat after make's own lines.
 signoff: setup rtl
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run -j $(JOBS) $$config || status=1; \
-	done; \
+	@mkdir -p build/logs; rm -f build/logs/verdicts; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; \
+	    signoff run -j $(JOBS) $$config > build/logs/$$name.log 2>&1; rc=$$?; \
+	    cat build/logs/$$name.log; \
+	    [ $$rc = 0 ] || status=1; \
+	    { echo "$$config (exit $$rc):"; \
+	      grep -E '^(FAIL|ERROR) ' build/logs/$$name.log | sed 's/^/  /'; \
+	      if grep -q '^SIGNOFF ' build/logs/$$name.log; then grep '^SIGNOFF ' build/logs/$$name.log | sed 's/^/  /'; \
+	      else echo "  no SIGNOFF line: signoff exited $$rc"; fi; \
+	    } >> build/logs/verdicts; \
+	done; \
+	echo "== verdicts"; cat build/logs/verdicts; \
 	exit $$status
 
 # The main job: one conversion of 20 pF at tt, printing the count

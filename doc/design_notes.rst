@@ -152,3 +152,13 @@ Time reversal in the Icarus shim
    Shim VPI". The shim prints this when ngspice rejects an analog step after the Verilog side has
    moved on, here by 9 ps, and then carries on. Reversals under 1 ns are now accepted and larger
    ones still void the run.
+
+Controller lost in a path with capitals
+   ngspice lowercases a d_cosim model's sim_args. In a clone whose path held capitals, every
+   co-simulation that named the compiled controller by its absolute path asked Icarus for a file
+   that was not there ("Unable to open input file"), and ngspice carried on with an empty design:
+   eight tests hit their time-out or counted 0, and the convert bench's 20 pF conversion never
+   raised DONE. Every deck the project writes now takes its model line from
+   hanoc.spice.cosim_model, which links the controller into the run's folder under a lower-case
+   name and names that link. The runner reads ngspice's output as it comes and stops the run at
+   the first sign that the controller did not load, with that line as the error.

@@ -3,9 +3,11 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONTROLLER_BUILD = ROOT / "build" / "rtl" / "hanoc_ctrl.vvp"
 
 # Lines in an ngspice log that void a run. The d_cosim warning about zero ports means the compiled
 # controller was not found and an empty design ran in its place.
@@ -27,8 +29,79 @@ SHIM_REVERSAL = re.compile(r"error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)
 SHIM_REVERSAL_MAX_S = 1e-9
 
 
+# Lines that show that the co-simulated controller did not load. ngspice then carries on with an
+# empty design, so the run is stopped at the first of them.
+COSIM_LOAD_FAILURE = (
+    re.compile(r"unable to open input file", re.IGNORECASE),
+    re.compile(r"mismatched XSPICE/co-simulator", re.IGNORECASE),
+)
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed something that voids it."""
+
+
+def cosim_model(folder, name="hanoc_ctrl_model", build=CONTROLLER_BUILD, delay="1n"):
+    """The d_cosim model line of a deck that runs in folder, with the controller linked there.
+
+    ngspice lowercases sim_args, so an absolute path with capitals in it names a file that is not
+    there. The compiled controller is linked into the run's folder under a lower-case name, and
+    sim_args names that link, relative to the folder in which ngspice runs.
+    """
+    build = Path(build)
+    if not build.is_file():
+        raise SimulationError(f"the compiled controller {build} is missing; make rtl builds it")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link_name = build.name.lower()
+    if not re.fullmatch(r"[a-z0-9_.-]+", link_name):
+        raise SimulationError(f"the controller's file name {build.name!r} cannot stand in sim_args")
+    link = folder / link_name
+    if link.is_symlink() or link.exists():
+        if link.resolve() != build.resolve():
+            link.unlink()
+    if not link.exists():
+        link.symlink_to(build.resolve())
+    return f'.model {name} d_cosim simulation="ivlng" sim_args=["{link_name}"] delay={delay}'
+
+
+def ngspice(deck_path, log_path, timeout_s=None):
+    """Run ngspice in batch on deck_path from its folder and write its output to log_path.
+
+    The output is read as it comes: a line that shows the co-simulated controller did not load
+    stops the run at once and raises with that line. A run past timeout_s raises too. Returns the
+    exit code and the whole output.
+    """
+    deck_path = Path(deck_path)
+    lines = []
+    expired = threading.Event()
+    with subprocess.Popen(
+        ["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+    ) as process:
+        def expire():
+            expired.set()
+            process.kill()
+
+        watchdog = threading.Timer(timeout_s, expire) if timeout_s is not None else None
+        if watchdog:
+            watchdog.start()
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if any(pattern.search(line) for pattern in COSIM_LOAD_FAILURE):
+                    raise SimulationError(f"the co-simulated controller did not load: {line.strip()}")
+            process.wait()
+        except BaseException:
+            process.kill()
+            raise
+        finally:
+            if watchdog:
+                watchdog.cancel()
+            Path(log_path).write_text("".join(lines))
+    if expired.is_set():
+        raise SimulationError(f"ngspice ran past {timeout_s:g} s on {deck_path}; see {log_path}")
+    return process.returncode, "".join(lines)
 
 
 def environment(name):
@@ -61,13 +134,9 @@ def run(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT, check=False
-        )
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {path}; see {log}")
+    returncode, text = ngspice(path, log)
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode} on {path}; see {log}")
     return parse(text, str(log))
 
 

@@ -39,16 +39,19 @@ def code_sources(prefix, code, width=5):
     return "\n".join(lines)
 
 
-def deck(title, load, *, test, m_sel, trim, ctrim, stop_s, vvp=None, save_supply=True):
-    """A deck that resets the IP, starts one conversion or test-mode run and reads the result at DONE."""
+def deck(title, load, *, folder, test, m_sel, trim, ctrim, stop_s, save_supply=True):
+    """A deck that resets the IP, starts one conversion or test-mode run and reads the result at DONE.
+
+    It runs in folder, where the compiled controller is linked.
+    """
     header, netlist, _ = spice.signoff_files()
-    vvp = vvp or str(spice.ROOT / "build" / "rtl" / "hanoc_ctrl.vvp")
+    controller = spice.cosim_model(folder)
     start_s = START_S
     return f"""* {title}
 .include {header}
 .include {netlist}
 .include {spice.ROOT / "cells" / "hanoc.spice"}
-.model hanoc_ctrl_model d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1n
+{controller}
 .csparam vddc={{vdd}}
 
 * supply: battery and board decoupling, then the bond wire
@@ -132,7 +135,8 @@ def _sum_bits():
 
 
 def convert(folder, name, load, *, test, m_sel, trim, ctrim, stop_s):
-    figures = spice.run(deck(name, load, test=test, m_sel=m_sel, trim=trim, ctrim=ctrim, stop_s=stop_s), folder, name)
+    text = deck(name, load, folder=folder, test=test, m_sel=m_sel, trim=trim, ctrim=ctrim, stop_s=stop_s)
+    figures = spice.run(text, folder, name)
     count, count_b, swapped, overflow, open_sensor, timeout, done_s, supply_ua = spice.require(
         figures, "count", "count_b", "swapped", "overflow", "open_sensor", "timeout", "done_s", "supply_ua"
     )

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from hanoc import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "hanoc_ctrl.sv"
 VVP = ROOT / "build" / "rtl" / "hanoc_ctrl.vvp"
@@ -70,6 +72,25 @@ def loads(cx, cref, gain=1.0, fastest=FASTEST_PERIOD):
 
 
 def simulate(case, folder, controller_build):
+    write_run(case, folder, spice.cosim_model(folder, build=controller_build))
+
+    # A controller that did not load stops the run at once with a SimulationError.
+    returncode, log = spice.ngspice(folder / "run.sp", folder / "run.log", timeout_s=300)
+    assert returncode == 0, log[-3000:]
+    assert not re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE), log[-3000:]
+
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE):
+        figures[name] = float(value)
+    names = ["count", "count_b", "run", "swap", "busy", "done", "swapped", "ovf", "open",
+             "timeout", "unknown"]
+    missing = [name for name in names if name not in figures]
+    assert not missing, f"missing figures {missing}\n{log[-3000:]}"
+    return {name: int(figures[name]) for name in names}
+
+
+def write_run(case, folder, model_line):
+    """The deck run.sp and its settings case.inc in folder, with the controller's model line."""
     clock_period = 1 / case.clock
     t_reset = 3.2 * clock_period
     t_start = 6.3 * clock_period
@@ -98,29 +119,38 @@ def simulate(case, folder, controller_build):
     (folder / "case.inc").write_text("\n".join(lines) + "\n")
 
     deck = DECK.read_text()
-    deck = deck.replace("$ROOT/build/rtl/hanoc_ctrl.vvp", str(controller_build))
+    deck = deck.replace("$CONTROLLER_MODEL", model_line)
     deck = deck.replace("$ROOT", str(ROOT))
     (folder / "run.sp").write_text(deck)
 
-    result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300
-    )
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    assert result.returncode == 0, log[-3000:]
 
-    # A wrong or missing sim_args only gives this warning and an empty design.
-    assert "mismatched XSPICE/co-simulator" not in log, log[-3000:]
-    assert not re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE), log[-3000:]
+def test_runs_from_a_path_with_capitals(tmp_path):
+    """ngspice lowercases sim_args: a build and a run folder whose paths hold capitals still count."""
+    build = compile_rtl(tmp_path / "Controller Build" / "Hanoc_Ctrl.vvp")
+    folder = tmp_path / "Run With Capitals"
+    folder.mkdir()
+    case = Case(loads(cx=20, cref=8, gain=1.013), m_sel=0)
+    result = simulate(case, folder, build)
+    check_finished(result)
+    assert within_one(result["count"], case.expected(swapped=False)), result
+    assert result["count"] >= case.m
 
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE):
-        figures[name] = float(value)
-    names = ["count", "count_b", "run", "swap", "busy", "done", "swapped", "ovf", "open",
-             "timeout", "unknown"]
-    missing = [name for name in names if name not in figures]
-    assert not missing, f"missing figures {missing}\n{log[-3000:]}"
-    return {name: int(figures[name]) for name in names}
+
+def test_missing_design_fails_at_once(tmp_path):
+    """A deck whose sim_args names no file stops at the first complaint, long before its end."""
+    case = Case(loads(cx=20, cref=8), m_sel=5)
+    write_run(case, tmp_path, '.model hanoc_ctrl_model d_cosim simulation="ivlng" sim_args=["absent.vvp"]')
+    with pytest.raises(spice.SimulationError, match="did not load"):
+        spice.ngspice(tmp_path / "run.sp", tmp_path / "run.log", timeout_s=60)
+    # stopped before the transient's end, where the deck prints its figures
+    log = (tmp_path / "run.log").read_text()
+    assert "Unable to open input file" in log
+    assert "count = " not in log
+
+
+def test_missing_build_is_refused(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.cosim_model(tmp_path, build=tmp_path / "absent.vvp")
 
 
 def check_finished(result):

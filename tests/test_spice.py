@@ -36,3 +36,26 @@ def test_other_shim_reversals_void_the_log(line):
 def test_missing_figure_is_named():
     with pytest.raises(spice.SimulationError, match="count_b"):
         spice.require({"count": 1.0}, "count", "count_b")
+
+
+def test_controller_is_linked_under_a_lower_case_name(tmp_path):
+    build = tmp_path / "Build" / "Hanoc_Ctrl.vvp"
+    build.parent.mkdir()
+    build.write_text("stand-in\n")
+    folder = tmp_path / "Run"
+    line = spice.cosim_model(folder, build=build)
+    assert 'sim_args=["hanoc_ctrl.vvp"]' in line
+    assert (folder / "hanoc_ctrl.vvp").resolve() == build.resolve()
+    # a link left by an earlier build elsewhere is replaced
+    other = tmp_path / "Other" / "hanoc_ctrl.vvp"
+    other.parent.mkdir()
+    other.write_text("other\n")
+    spice.cosim_model(folder, build=other)
+    assert (folder / "hanoc_ctrl.vvp").resolve() == other.resolve()
+
+
+def test_controller_name_that_cannot_stand_in_sim_args_is_refused(tmp_path):
+    build = tmp_path / "hanoc ctrl.vvp"
+    build.write_text("stand-in\n")
+    with pytest.raises(spice.SimulationError, match="cannot stand"):
+        spice.cosim_model(tmp_path / "run", build=build)

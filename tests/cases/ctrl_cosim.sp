@@ -5,8 +5,8 @@ hanoc_ctrl co-simulation with ideal oscillators
 
 * controller
 .include $ROOT/cells/hanoc_ctrl_cosim.inc
-.model hanoc_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hanoc_ctrl.vvp"]
-+ delay=1n
+* the d_cosim model line, which the test writes with the controller linked into the run's folder
+$CONTROLLER_MODEL
 
 xctrl clk rst_n start test m_sel2 m_sel1 m_sel0 osc1 osc2
 + run swap busy done swapped ovf open timeout
