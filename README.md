@@ -64,12 +64,16 @@ make convert     # trims with the 8 pF standard at M = 256, converts 20 pF at M 
 make test        # Python tests, then signoff run on every configuration in signoff/
 ```
 
-`make convert` takes about 10 minutes on one core. `make test` is what CI runs (.ci/run). It took
-31 and 38 minutes on 8 cores in two fresh clones, at or over the 30 minutes we aim at, mostly because
-the two co-simulated test-mode runs (about 16 minutes) start last. `make convert-cosim` runs the convert bench with a
-co-simulated test-mode pass at M = 256 instead, about 55 minutes at tt. At commit b3096ca it read
-nA = 315 and nB = 208 (schematic, tt), the same pair that the window arithmetic gives, chose TRIM 16
-and CTRIM 15, and converted 20 pF to 79.
+`make convert` takes about 10 minutes on one core (3.3 minutes at tt in a clone whose path holds
+capitals, commit 8d87f8d: 79 counts). `make test` is what CI runs (.ci/run). At commit 8d87f8d, in a
+fresh clone whose path holds capitals, with an empty HOME, it passed its 88 tests and ended in SIGNOFF
+OPEN after 14 minutes on 8 cores (68 minutes of processor time). Its last lines are each
+configuration's SIGNOFF line and the groups that failed; the pending list is printed before the runs.
+The project runs from any path: every deck that co-simulates the controller links the compiled
+controller into its run folder under a lower-case name, because ngspice lowercases the path it is
+given. `make convert-cosim` runs the convert bench with a co-simulated test-mode pass at M = 256
+instead, about 55 minutes at tt. At commit b3096ca it read nA = 315 and nB = 208 (schematic, tt),
+the same pair that the window arithmetic gives, chose TRIM 16 and CTRIM 15, and converted 20 pF to 79.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, which is the state of this first schematic release.
