@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the benches are sized for 8 cores at most
 JOBS := $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
-.PHONY: all setup rtl pytest signoff test convert convert-cosim trim-table plots clean
+.PHONY: all setup rtl layout pytest signoff test convert convert-cosim trim-table plots clean
 
 all: setup rtl
 
@@ -24,6 +24,17 @@ build/rtl/hanoc_ctrl.vvp: rtl/hanoc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# The drawn core blocks, written to build/gds by the klayout.db script
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout:
+	$(LAYOUT_PYTHON) layout/hanoc_core.py
+
+# The core's layout plot in doc/, rendered from the GDS by KLayout in batch mode
+.PHONY: layout-plot
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/hanoc_core.gds doc/hanoc_core_layout.png --width 800
+
 pytest: setup rtl
 	$(PY) -m pytest -q tests
 
@@ -32,7 +43,7 @@ test: pytest signoff
 
 # The pending list comes first and the verdicts last: each configuration's SIGNOFF line and the groups
 # that failed, also written to build/logs/verdicts for .ci/run to repeat after make's own lines.
-signoff: setup rtl
+signoff: setup rtl layout
 	@mkdir -p build/logs; rm -f build/logs/verdicts; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	status=0; for config in $(CONFIGS); do \
@@ -51,18 +62,42 @@ signoff: setup rtl
 	exit $$status
 
 # The main job: one conversion of 20 pF at tt, printing the count
-convert: setup rtl
+convert: setup rtl layout
 	signoff sim signoff/hanoc.toml convert --corner tt
 
 # The convert bench with a co-simulated test-mode pass at M = 256, about 45 minutes at tt
-convert-cosim: setup rtl
+convert-cosim: setup rtl layout
 	signoff sim benches/long.toml convert_cosim --corner tt
 
+# Period ratio with Cx 0.1 to 1 % above CREF over 250 periods, at tt then slow: about an hour of
+# four cores at each corner. LOCK_PERIODS=20 gives a short check of the bench.
+LOCK_CTRIM ?= 16
+LOCK_PERIODS ?= 250
+LOCK_JOBS ?= 4
+.PHONY: lock-run
+lock-run: setup layout
+	@for corner in tt slow; do \
+	    HANOC_LOCK_CTRIM=$(LOCK_CTRIM) HANOC_LOCK_PERIODS=$(LOCK_PERIODS) HANOC_LOCK_JOBS=$(LOCK_JOBS) \
+	        signoff sim benches/long.toml lock --corner $$corner --out build/signoff/lock_$$corner || exit 1; \
+	done
+
+# The trim's load independence: the trim bench with periods at 1 and 30 pF as well, 20 seeds at
+# tt, about 2.5 hours of one core (row load_residual of benches/long.toml)
+LOAD_RESIDUAL_JOBS ?= 4
+.PHONY: load-residual
+load-residual: setup rtl layout
+	signoff sim benches/long.toml trim_load --corner tt --samples 20 -j $(LOAD_RESIDUAL_JOBS) --out build/signoff/load_residual
+
 # The tester procedure's TRIM table, measured at tt (writes hanoc/trim_gain_tt.json)
-trim-table: setup
+trim-table: setup layout
 	$(PY) -m hanoc.trim_table
 
-# Figures for the datasheet, from the last runs of the named benches (see doc/plots.py)
+# The tester procedure's CTRIM table and c0, measured at tt (writes hanoc/cref_tt.json)
+.PHONY: cref-table
+cref-table: setup layout
+	$(PY) -m hanoc.cref_table
+
+# Period and start-up figures from the last runs of their benches (see doc/plots.py)
 plots: setup
 	$(VENV)/bin/pip install -q -r doc/requirements.txt
 	$(PY) doc/plots.py

@@ -1,4 +1,4 @@
-"""The convert bench with the trim taken from a co-simulated test-mode pass at M = 256."""
+"""The convert bench with the trim from the tester procedure on co-simulated test-mode passes at M = 256."""
 
 import sys
 from pathlib import Path
@@ -11,27 +11,38 @@ STANDARD_PF = 8.0
 TRIM_WINDOW_SELECT = 3
 
 
+class CosimCounts:
+    """Test-mode counts from the controller co-simulated with the transistor core."""
+
+    def __init__(self, folder, load):
+        self.folder = folder
+        self.load = load
+        self.passes = 0
+
+    def __call__(self, trim, ctrim):
+        self.passes += 1
+        result = topbench.convert(
+            self.folder, f"trim_pass{self.passes}", self.load,
+            test=True, m_sel=TRIM_WINDOW_SELECT, trim=trim, ctrim=ctrim, stop_s=15e-3,
+        )
+        if result.overflow or result.timeout or result.open_sensor:
+            raise spice.SimulationError(f"test-mode pass {self.passes} raised a flag")
+        return result.count, result.count_b
+
+
 def main():
     folder = spice.signoff_files()[2]
     window = 32 << TRIM_WINDOW_SELECT
-    standard = topbench.sensor(STANDARD_PF)
 
-    # One co-simulated test-mode pass at CTRIM = 0, so OSC2 never runs at the standard's frequency.
-    # A pass costs about 45 minutes of one core, so there is no second one.
-    first = topbench.convert(
-        folder, "trim_pass1", standard, test=True, m_sel=TRIM_WINDOW_SELECT, trim=tester.MID_CODE, ctrim=0, stop_s=15e-3
-    )
-    if first.overflow or first.timeout or first.open_sensor:
-        raise spice.SimulationError("the test-mode pass raised a flag")
-    chosen = tester.trim_codes(first.count, first.count_b, window, tester.MID_CODE, 0, standard_pf=STANDARD_PF)
+    # The tester procedure as in the trim and convert benches. A co-simulated pass costs about
+    # 45 minutes of one core, and a second pass runs only when the first moves TRIM.
+    counts = CosimCounts(folder, topbench.sensor(STANDARD_PF))
+    procedure = tester.run_procedure(counts, window, STANDARD_PF)
 
-    count = topbench.direct_count(folder, "convert_20p", 20.0, trim=chosen.trim, ctrim=chosen.ctrim)
+    count = topbench.direct_count(folder, "convert_20p", 20.0, trim=procedure.trim, ctrim=procedure.ctrim)
 
-    print(f"pass1_na = {first.count}")
-    print(f"pass1_nb = {first.count_b}")
-    print(f"trim_code = {chosen.trim}")
-    print(f"ctrim_code = {chosen.ctrim}")
-    print(f"cref_code0_pf = {chosen.cref_pf:.4f}")
+    for name, value in procedure.figures().items():
+        print(f"{name} = {value}")
     print(f"count = {count}")
 
 

@@ -11,9 +11,9 @@ RLOW LOW_SRC LOW 1k
 RHIGH HIGH_SRC HIGH 1k
 
 * DUT at three codes
-XCODE0 VDD VSS TOP0 LOW LOW LOW LOW LOW hanoc_cref
-XCODE16 VDD VSS TOP16 HIGH LOW LOW LOW LOW hanoc_cref
-XCODE31 VDD VSS TOP31 HIGH HIGH HIGH HIGH HIGH hanoc_cref
+XCODE0 VSS TOP0 LOW LOW LOW LOW LOW hanoc_cref
+XCODE16 VSS TOP16 HIGH LOW LOW LOW LOW hanoc_cref
+XCODE31 VSS TOP31 HIGH HIGH HIGH HIGH HIGH hanoc_cref
 
 * 1 uA charging current, as from the oscillator, from 0 V
 * The 100 Gohm bleeds only give TOP a DC path and take 0.003 % of the current.

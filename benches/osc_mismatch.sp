@@ -39,23 +39,36 @@ XMload2n outb2 out2 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.188
 
 .control
 set num_threads=1
-save v(out1) v(out2)
+save v(out1) v(out2) v(node1) v(node2) v(xosc1.vh) v(xosc1.vl) v(xosc2.vh) v(xosc2.vl)
 let half = vddc/2
-* four periods of each after the first, so a slow beat between them averages out
-tran 50n 50u 0 50n
+* four periods of each after the second, so a slow beat between them averages out
+tran 10n 40u 0 10n
 let t1a = 0
 let t1b = 0
 let t2a = 0
 let t2b = 0
-meas tran t1a when v(out1)=$&half rise=2
-meas tran t1b when v(out1)=$&half rise=6
-meas tran t2a when v(out2)=$&half rise=2
-meas tran t2b when v(out2)=$&half rise=6
+meas tran t1a when v(out1)=$&half rise=3
+meas tran t1b when v(out1)=$&half rise=7
+meas tran t2a when v(out2)=$&half rise=3
+meas tran t2b when v(out2)=$&half rise=7
 if (t1b > t1a) & (t2b > t2a)
   let period1_us = (t1b - t1a)/4*1e6
   let period2_us = (t2b - t2a)/4*1e6
   let gain_mismatch_pct = 100*(period1_us/period2_us - 1)
   print period1_us period2_us gain_mismatch_pct
+  meas tran vh1 avg v(xosc1.vh) from=20u to=40u
+  meas tran vl1 avg v(xosc1.vl) from=20u to=40u
+  meas tran vh2 avg v(xosc2.vh) from=20u to=40u
+  meas tran vl2 avg v(xosc2.vl) from=20u to=40u
+  meas tran pk1 max v(node1) from=20u to=40u
+  meas tran tr1 min v(node1) from=20u to=40u
+  meas tran pk2 max v(node2) from=20u to=40u
+  meas tran tr2 min v(node2) from=20u to=40u
+  * ladder_pct compares the two ladders' VH - VL and swing_pct NODE's peak to trough, so the
+  * comparators' share of the gain mismatch is the difference
+  let ladder_pct = 100*((vh1-vl1)/(vh2-vl2) - 1)
+  let swing_pct = 100*((pk1-tr1)/(pk2-tr2) - 1)
+  print ladder_pct swing_pct
 else
   echo "an oscillator did not run"
 end

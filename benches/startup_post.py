@@ -13,6 +13,9 @@ from hanoc import measure  # noqa: E402
 RAMP_S = 1e-3
 START_V = 1.4
 BIAS_FLOOR_A = 50e-9
+# The probe's source current carries the displacement current of the supply's ringing on the bond
+# wire at every logic edge, a few hundred nA for a nanosecond. We judge the bias on its mean.
+BIAS_WINDOW_S = 1e-6
 
 
 def load(folder, name):
@@ -42,6 +45,7 @@ def main():
         ready.append(measure.running_after(edges, start) - start)
 
     t, current = load(folder, "bias")
+    t, current = measure.boxcar_mean(t, current, BIAS_WINDOW_S)
     bias = measure.settle_time(t, current, start, fraction=0.9, floor=BIAS_FLOOR_A)
 
     print(f"oscillators_us = {1e6 * max(ready):.3f}")

@@ -1,4 +1,4 @@
-"""Residual gain mismatch after the tester procedure, from the four periods."""
+"""Residual gain mismatch after the tester procedure, from periods at 8 pF, and with --loads at 1 and 30 pF too."""
 
 import sys
 from pathlib import Path
@@ -9,45 +9,64 @@ from hanoc import measure, spice, tester, topbench  # noqa: E402
 
 STANDARD_PF = 8.0
 WINDOW = 256
-# slowest period at tt with the standard, with margin; the run length follows from it
-PERIOD_GUESS_S = 5.5e-6
+# slowest period at tt in each run, with margin; the run length follows from it
+PERIOD_GUESS_S = 4.8e-6
+LOAD_PERIOD_GUESS_S = {1.0: 5e-6, 30.0: 17e-6}
+# At 1 pF one oscillator runs seven times faster than the other, so the load runs time each
+# oscillator over 20 us rather than over a count of periods.
+LOAD_SPAN_S = 20e-6
 
 
-def main():
+def residual(run):
+    return measure.residual_pct(run.t1_direct, run.t1_swapped, run.t2_direct, run.t2_swapped)
+
+
+def main(argv):
+    loads = "--loads" in argv[1:]
+    unknown = [arg for arg in argv[1:] if arg != "--loads"]
+    if unknown:
+        raise spice.SimulationError(f"unknown arguments {unknown}; the only option is --loads")
     folder = spice.signoff_files()[2]
     standard = topbench.sensor(STANDARD_PF)
 
     # The counts at M = 256 come from the transistors' periods and edges through the counter's
     # window arithmetic, so that twenty seeds fit the time of a CI run. The co-simulated test mode
-    # at M = 256 is the convert_cosim bench (make convert-cosim). CTRIM stays at 0 throughout, so the
-    # oscillators never share a frequency.
-    first = topbench.periods(folder, "trim_pass1", standard, trim=tester.MID_CODE, ctrim=0, period_guess_s=PERIOD_GUESS_S)
-    count_a, count_b = first.test_counts(WINDOW)
-    chosen = tester.trim_codes(count_a, count_b, WINDOW, tester.MID_CODE, 0)
+    # at M = 256 is the convert_cosim bench (make convert-cosim).
+    counts = topbench.PeriodCounts(folder, standard, WINDOW, PERIOD_GUESS_S)
+    procedure = tester.run_procedure(counts, WINDOW, STANDARD_PF)
 
-    second = first
-    if chosen.trim != tester.MID_CODE:
-        second = topbench.periods(folder, "trim_pass2", standard, trim=chosen.trim, ctrim=0, period_guess_s=PERIOD_GUESS_S)
-    count_a2, count_b2 = second.test_counts(WINDOW)
-    refined = tester.refine_trim(count_a2, count_b2, WINDOW, chosen.trim)
+    # At 8 pF the residual is read at CTRIM 0 like the passes, because with CREF trimmed to the
+    # standard both oscillators would run at one frequency and could lock.
+    final = counts.runs.get((procedure.trim, 0))
+    if final is None:
+        final = topbench.periods(
+            folder, "trim_final", standard, trim=procedure.trim, ctrim=0, period_guess_s=PERIOD_GUESS_S
+        )
 
-    final = second
-    if refined.trim != chosen.trim:
-        final = topbench.periods(folder, "trim_pass3", standard, trim=refined.trim, ctrim=0, period_guess_s=PERIOD_GUESS_S)
+    # load independence at the final codes, a long run of its own (make load-residual)
+    load_residuals = {}
+    for load, guess in (LOAD_PERIOD_GUESS_S.items() if loads else ()):
+        run = topbench.periods(
+            folder, f"load_{load:g}p", topbench.sensor(load),
+            trim=procedure.trim, ctrim=procedure.ctrim, period_guess_s=guess, span_s=LOAD_SPAN_S,
+        )
+        load_residuals[load] = residual(run)
 
+    count_a, count_b = procedure.first_counts
     before = 100.0 * (count_a * count_b) ** 0.5 / WINDOW - 100.0
-    print(f"pass1_na = {count_a}")
-    print(f"pass1_nb = {count_b}")
-    print(f"pass2_na = {count_a2}")
-    print(f"pass2_nb = {count_b2}")
+    for name, value in procedure.figures().items():
+        print(f"{name} = {value}")
     print(f"gain_before_pct = {before:.4f}")
-    print(f"trim_code = {refined.trim}")
-    print(f"residual_pct = {measure.residual_pct(final.t1_direct, final.t1_swapped, final.t2_direct, final.t2_swapped):.4f}")
+    print(f"residual_pct = {residual(final):.4f}")
+    if loads:
+        for load, value in load_residuals.items():
+            print(f"residual_{load:g}p_pct = {value:.4f}")
+        print(f"load_residual_pct = {max(load_residuals.values()):.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (spice.SimulationError, tester.TrimInputError, measure.MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

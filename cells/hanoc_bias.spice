@@ -49,18 +49,4 @@ XMds SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XCbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF on VBP
 XCbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF on VBN
 
-* estimated wire loads
-Cwire_EN EN VSS 2f $ estimated wire load
-Cwire_ENB ENB VSS 1f $ estimated wire load
-Cwire_NG NG VSS 3f $ estimated wire load
-Cwire_NR NR VSS 2f $ estimated wire load
-Cwire_SU SU VSS 1f $ estimated wire load
-Cwire_SU0 SU0 VSS 0.2f $ estimated wire load
-Cwire_SU1 SU1 VSS 0.2f $ estimated wire load
-Cwire_SU2 SU2 VSS 0.2f $ estimated wire load
-Cwire_SU3 SU3 VSS 0.2f $ estimated wire load
-Cwire_SU4 SU4 VSS 0.2f $ estimated wire load
-Cwire_VBP VBP VSS 20f $ estimated wire load, runs to both oscillators
-Cwire_VBN VBN VSS 20f $ estimated wire load, runs to both oscillators
-
 .ends hanoc_bias

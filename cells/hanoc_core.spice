@@ -11,15 +11,5 @@ XOSC1 VDD VSS VBP VBN RUN VDD VSS VSS VSS VSS N1 OUT1 hanoc_osc
 XOSC2 VDD VSS VBP VBN RUN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 N2 OUT2 hanoc_osc
 
 XSWITCH VDD VSS CX CREF N1 N2 SWAP hanoc_switchbox
-XCREF VDD VSS CREF CTRIM4 CTRIM3 CTRIM2 CTRIM1 CTRIM0 hanoc_cref
-
-* estimated wire loads between the blocks
-Cwire_n1 N1 VSS 10f
-Cwire_n2 N2 VSS 10f
-Cwire_cx CX VSS 15f
-Cwire_cref CREF VSS 5f
-Cwire_vbp VBP VSS 20f
-Cwire_vbn VBN VSS 20f
-Cwire_out1 OUT1 VSS 5f
-Cwire_out2 OUT2 VSS 5f
+XCREF VSS CREF CTRIM4 CTRIM3 CTRIM2 CTRIM1 CTRIM0 hanoc_cref
 .ends hanoc_core

@@ -1,11 +1,10 @@
 * hanoc_cref: 8 pF MIM reference with a 5-bit binary trim
 
-.subckt hanoc_cref VDD VSS TOP CTRIM4 CTRIM3 CTRIM2 CTRIM1 CTRIM0
-
-* VDD is not used inside. It stays in the port list so the core wires every block alike.
+.subckt hanoc_cref VSS TOP CTRIM4 CTRIM3 CTRIM2 CTRIM1 CTRIM0
 
 * Fixed part
-* Sixteen 13.94 um squares of 397 fF, sized so that code 16 reads 8.0 pF at tt.
+* Sixteen 13.94 um squares of 397 fF. Code 16 reads 7.95 pF at tt on this netlist and 8.11 pF
+* extracted from the drawn block, whose wiring adds about 0.15 pF.
 XCF00 TOP VSS sky130_fd_pr__cap_mim_m3_1 W=13.94 L=13.94
 XCF01 TOP VSS sky130_fd_pr__cap_mim_m3_1 W=13.94 L=13.94
 XCF02 TOP VSS sky130_fd_pr__cap_mim_m3_1 W=13.94 L=13.94
@@ -73,20 +72,5 @@ XMS1 BOT1 CTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.24
 * CTRIM0
 XCU0_00 TOP BOT0 sky130_fd_pr__cap_mim_m3_1 W=6.91 L=6.91
 XMS0 BOT0 CTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 x 0.42 um, one per unit
-
-* estimated wire loads
-* Each unit's bottom plate and its strap to the switch are taken as 2.5 fF to VSS (met3 area and
-* perimeter), which only counts while the bit is switched off.
-Cwire_TOP TOP VSS 10f
-Cwire_CTRIM4 CTRIM4 VSS 10f
-Cwire_CTRIM3 CTRIM3 VSS 6f
-Cwire_CTRIM2 CTRIM2 VSS 4f
-Cwire_CTRIM1 CTRIM1 VSS 3f
-Cwire_CTRIM0 CTRIM0 VSS 2.5f
-Cwire_BOT4 BOT4 VSS 40f
-Cwire_BOT3 BOT3 VSS 20f
-Cwire_BOT2 BOT2 VSS 10f
-Cwire_BOT1 BOT1 VSS 5f
-Cwire_BOT0 BOT0 VSS 2.5f
 
 .ends hanoc_cref

@@ -56,24 +56,4 @@ XMCXN2_P CX SWAPPED_N N2 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 XMCREFN1_N CREF SWAPPED N1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCREFN1_P CREF SWAPPED_N N1 VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Wire loads (estimated)
-* The NOR stack nodes are shared diffusion and get none.
-* The four signal nodes carry equal straps so that N1 matches N2 and CX matches CREF.
-Cwire_CX CX VSS 5f
-Cwire_CREF CREF VSS 5f
-Cwire_N1 N1 VSS 5f
-Cwire_N2 N2 VSS 5f
-Cwire_SWAP SWAP VSS 1f
-Cwire_SWAP_N SWAP_N VSS 1f
-Cwire_DIRECT_PRE DIRECT_PRE VSS 1f
-Cwire_SWAPPED_PRE SWAPPED_PRE VSS 1f
-Cwire_DIRECT_D1 DIRECT_D1 VSS 1f
-Cwire_DIRECT_D2 DIRECT_D2 VSS 1f
-Cwire_SWAPPED_D1 SWAPPED_D1 VSS 1f
-Cwire_SWAPPED_D2 SWAPPED_D2 VSS 1f
-Cwire_DIRECT_N DIRECT_N VSS 3f
-Cwire_DIRECT DIRECT VSS 3f
-Cwire_SWAPPED_N SWAPPED_N VSS 3f
-Cwire_SWAPPED SWAPPED VSS 3f
-
 .ends hanoc_switchbox

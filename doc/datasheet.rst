@@ -11,9 +11,9 @@ oscillator pair of "Capacitance-to-Digital Converter for Harvested Systems Down 
 Trimming, Reference, and Voltage Regulation" (section II), and its double-swap calibration
 (section IV).
 
-This is the first schematic release. Every figure below is from the schematic with estimated wire
-loads, from the run named beside it. The core is not drawn, and the real-number model, the logic
-bench and the controller's flow are not built yet (signoff/pending lists them).
+Every transistor figure below is from the drawn blocks (bias, core and switch box, extracted with
+capacitance only), from the run named beside it. The real-number model, the logic bench and the
+controller's flow are not built yet (signoff/pending lists them).
 
 Operation
 ---------
@@ -42,8 +42,9 @@ resolution better than 1/M. Cx is then CREF n/M (direct) or CREF M/n (swapped).
      - 1024
      - about 15 ms
 
-The count saturates at 16383 and sets OVF. A swapped count above 16 M (Cx below about 0.5 pF, an open
-sensor) sets OPEN. A phase longer than 65536 CLK cycles (a shorted sensor) ends with TIMEOUT.
+The count saturates at 16383 and sets OVF. A swapped count above 12 M (Cx below about 0.4 pF, an open
+sensor) sets OPEN, while a 1 pF sensor reads about 6.5 M swapped at tt (the period at 8 pF from the
+offset bench over that at 1 pF from the linearity bench). A phase longer than 65536 CLK cycles (a shorted sensor) ends with TIMEOUT.
 
 Test mode and trim
 ------------------
@@ -113,98 +114,90 @@ Pins
 Characteristics
 ---------------
 
-Each figure is from the schematic with estimated wire loads, from the run ``signoff run -j 8
-signoff/hanoc.toml`` at commit b3096ca unless its line names another bench. Corners: tt is tt,
-1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high resistors and capacitors; fast is ff, 1.95 V, 70 C
-with low resistors and capacitors.
+Each figure is from the extracted blocks, in run C: ``make test`` through .ci/run on a fresh clone
+at commit 09b7663. Corners: tt is tt, 1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high resistors and
+capacitors; fast is ff, 1.95 V, 70 C with low resistors and capacitors. After run C, OB's pull-down
+XMo was widened and its keeper weakened, because OSC1 stalled in 6 of the 20 mismatch seeds; the
+final circuit has not had a whole run (README, Results).
 
 .. list-table::
    :header-rows: 1
 
    * - parameter
-     - condition
+     - limit
      - tt
      - slow
      - fast
-     - limit
-   * - count after trim
-     - Cx = 20 pF, M = 32
-     - 79
-     - 78
-     - 79
-     - 76 to 84 at tt, 75 to 85
-   * - zero-load period over T(8 pF)
-     - worse oscillator, through the switch box
-     - 1.52 %
-     - 2.65 %
-     - 1.33 %
+   * - count_20p_typical: count at 20 pF, M = 32, after trim
+     - 76 to 84
+     - 78.0
+     -
+     -
+   * - count_20p: the same at every corner
+     - 75 to 85
+     - 78.0
+     - 78.0
+     - 79.0
+   * - zero_cap_period: zero-load period over T(8 pF)
      - at most 5 %
-   * - gain mismatch after trim
-     - worst of 20 seeds, from periods
-     - 0.205 %
-     -
-     -
+     - 4.19
+     - 4.73
+     - 3.97
+   * - zero_cap_period (core alone): the same, core configuration
+     - at most 5 %
+     - 4.19
+     - 4.73
+     - 3.97
+   * - residual_mismatch: worst of 20 seeds after trim
      - at most 0.5 %
-   * - gain mismatch before trim
-     - 20 seeds, from test-mode counts at M = 256
-     - -2.48 to +3.42 %, sigma 1.38 %
+     - 4.57 %, and OSC1 stalled in 6 seeds
      -
      -
-     -
-   * - oscillator start-up
-     - 1 ms ramp, 20 pF, after 1.4 V
-     - 23.4 us
-     - 36.9 us
-     - 14.1 us
+   * - oscillator_startup: later oscillator after 1.4 V
      - at most 50 us
-   * - bias start-up
-     - same ramp, to 90 % of final current
-     - 7.2 us
+     - 23.5
+     - 31.6
+     - 29.1
+   * - bias_startup: bias current to 90 % after 1.4 V
+     - at most 50 us
      - 0
      - 0
-     - at most 50 us
-   * - supply power, analog part
-     - converting 30 pF, M = 32
-     - 14.4 uW
-     -
-     -
+     - 0
+   * - power: converting 30 pF, analog part
      - at most 50 uW
-   * - switch on-resistance
-     - 0 to 0.55 V
+     - 47.2
      -
-     - 1544 ohm
      -
+   * - switchbox_ron: project row, 0 to 0.55 V
      - at most 2000 ohm
-   * - test-mode gain, 4 pF against 16 pF
-     - M = 64
-     - 0.29 steps
      -
+     - 1544
      -
+   * - testmode_load_agnostic: project row, M = 64
      - at most 1 step
-   * - period at 8 pF
-     - osc_period bench, one oscillator
-     - 4.15 us
-     - 6.34 us
-     - 2.57 us
-     -
-   * - T(20 pF)/T(8 pF)
-     - osc_period bench
-     - 2.427
-     - 2.421
-     - 2.422
-     -
-   * - supply current, one oscillator
-     - osc_period bench
-     - 3.7 uA
-     - 2.6 uA
-     - 5.6 uA
-     -
-   * - TRIM step
-     - tt, trim_table bench
-     - 0.26 to 0.40 % a code, monotonic
+     - 0.105
      -
      -
+   * - linearity_inl: project row, rms after the best line
+     - at most 20 fF
+     - 6.23
+     - 14.1
+     - 9.06
+   * - supply_reading_shift: project row, 1.4 against 1.95 V
+     - at most 50 fF
+     - 46.4
      -
+     -
+   * - open_sensor_count: project row, swapped count over 12 M
+     - at least 1.5
+     - 2.48
+     - 2.46
+     - 2.32
+   * - open_sensor_latch: project row, Q and QB both low
+     - at most 1 ns
+     - 0.135
+     - 0.477
+     - 0.123
 
 Blocks
 ------
@@ -221,16 +214,19 @@ Blocks
        EN low pulls VBP to VDD and VBN to VSS
    * - oscillator
      - cells/hanoc_osc.spice
-     - steered PMOS source of 2 I into NODE, always-on sink of I, a common-source detector at VH and
-       a common-gate detector at VL into a set-reset latch, and a 97 fF kick capacitor from the
-       latch to NODE that cancels part of the detector delays; TRIM on the source, about 0.3 % a
-       code; RUN low clamps NODE to VSS
+     - steered PMOS source of 2 I into NODE and an always-on sink of I; one PMOS-input comparator
+       of static stages compares NODE with VH while charging and with VL while discharging, both
+       taps of the oscillator's own PTAT resistor ladder, each held by 2 pF; no kick; the switch
+       phases Q and QB come
+       from cross-coupled NAND gates, break-before-make; TRIM on the source,
+       about 0.3 % a code; RUN low clamps NODE to VSS
    * - switch box
      - cells/hanoc_switchbox.spice
      - four transmission gates, break-before-make, 1.5 kohm worst at the slow corner over 0 to 0.55 V
    * - CREF
      - cells/hanoc_cref.spice
-     - 6.4 pF fixed plus 31 units of 100 fF switched at their bottom plates, 8.0 pF at code 16 at tt
+     - 6.4 pF fixed plus 31 units of 100 fF switched at their bottom plates, 8.11 pF at code 16 at
+       tt as drawn (hanoc/cref_tt.json)
    * - core
      - cells/hanoc_core.spice
      - both oscillators, switch box and CREF; OSC1's TRIM is wired to code 16
@@ -242,16 +238,15 @@ Blocks
 Known limits of this release
 ----------------------------
 
-The period is not exactly proportional to the load. At tt the periods at 1 to 30 pF fit
-T = 0.476 C - 0.045 + 0.139 sqrt(C) (us, pF) to within 7 ns, because the detectors trip later on a
-slower ramp. T(20 pF)/T(8 pF) is 2.427 at tt, 2.421 at slow and 2.422 at fast (osc_period bench). The
-period ratio alone puts the count at 20 pF and M = 32 at 77.7 rather than 80 at tt. The trimmed
-conversions read 78 and 79, with CTRIM rounding and the count's phase on top. The curve also costs
-linearity over 1 to 30 pF, and the model, when it is built, will show what that costs in ENOB.
+The analog power at tt is 47.2 uW, within the specification's 50 uW but far above the 30 uW we aim
+at, because the comparator's first-stage tail and OB's pull-ups were made stronger to hold the
+zero-load period at slow on the drawn core. The controller's power comes on top.
 
-Near Cx = CREF both oscillators run at one frequency on a shared supply and bias, and they could pull
-each other into lock. That has not been simulated over a beat period. The trim avoids it by running
-at CTRIM = 0.
+The zero-load period at slow and the supply shift at tt meet their rows with little margin (run C).
+
+The trim sets the gain at 8 pF. At 1 pF the zero-load offset is a fifth of the period, and the two
+oscillators' comparator delays differ, so the gain there differed by up to 0.9 % after the trim on
+an earlier oscillator (``make load-residual``, six seeds). It has not been rerun on this one.
 
 A leaky sensor steals charging current. A 100 Mohm leak costs about 0.5 % of gain at 1 uA, and this
 is not trimmed.
@@ -262,12 +257,8 @@ from the flow's report.
 Figures
 -------
 
-.. image:: period_tt.png
+.. image:: hanoc_core_layout.png
 
-Period against load at tt, schematic, from ``signoff sim benches/characterise.toml osc_period
---corner tt``. The lower panel is the distance from the line through 1, 4 and 8 pF.
-
-.. image:: startup_tt.png
-
-Start-up on a 1 ms supply ramp with 20 pF at tt, schematic, from ``signoff sim signoff/hanoc.toml
-startup --corner tt``. Both figures are drawn by doc/plots.py (``make plots``).
+The drawn core, rendered from build/gds/hanoc_core.gds by ``make layout-plot`` (layout/plot.py): the
+two oscillators mirrored about the switch box, the common-centroid charging sources between them
+and CREF below.

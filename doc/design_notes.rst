@@ -90,6 +90,319 @@ Slow-corner start-up, again
    which brings the period to 15.3 us, three periods to 46 us, and costs 0.7 uA an oscillator at tt.
    T(20 pF)/T(8 pF) fell from 2.439 to 2.427, because the detector delays did not scale.
 
+One comparator in place of two detectors
+   The two-detector oscillator bent T(C): after the best line over 1 to 30 pF its periods left 55,
+   46 and 70 fF rms at tt, slow and fast (osc_period bench at 6f93ae2), and its kick made the
+   zero-load offset follow VDD. Both detectors integrated on their first stage, so each tripped
+   late by a time growing as sqrt(C). The oscillator now has one PMOS pair that compares NODE with
+   VH while charging and with VL while discharging, on static stages with diode and cross-coupled
+   loads, and no kick and no latch. On the way, with OSC1 through the core at eight loads:
+
+   - Diode loads alone gave too little gain and left 51.8 fF rms at tt.
+   - A long input pair reached 11.8 fF, but its VSG left no headroom for VH at 1.4 V and slow.
+   - Resistor loads (res_high_po) left 29.9 fF.
+   - With one threshold ladder and one VBN for both oscillators, each oscillator's edges pulled
+     the other's period by about 0.2 %. Each oscillator now has its own ladder, its own VBN copy
+     for the sink and its own VBP copy for the comparator, so the shared lines carry only DC.
+   - Cross-coupled loads at 0.92 and 0.8 of their diodes reached 10.8 fF at tt (linearity bench at
+     6684c9e), but see the next entry.
+
+Comparator loads latched under mismatch
+   With the loads at 0.92 of their diodes and W 0.5 L 0.5, the gain mismatch over 20 seeds was
+   2.8 % rms (osc_mismatch bench, tt). In some dies the cross-coupled pair's loop gain exceeded one,
+   so the first stage latched and added a hysteresis to the swing: NODE's peak to trough then
+   differed between the oscillators by up to 5.3 %, while their ladders differed by 0.4 % at most.
+   At 0.7 of the diodes the swing's spread fell to 0.68 % rms and the outlier went away, and a
+   first stage at 0.8 with L 1 gave 0.56 %. The lower gain costs about 4 fF rms of INL.
+
+Sink and ladder source mismatch
+   The sink at W 6.1 L 0.5 alone added about 1.5 % rms to the gain mismatch (1.85 % against 1.08 %
+   with W 30 L 2, osc_mismatch bench). The ladder's source now has eleven times the area of a bias
+   unit (W 40 L 20), and the two ladders' VH - VL differ by 0.41 % rms.
+
+Capacitor on the sink's gate
+   A larger sink couples each reversal of NODE into VBNL through its gate-drain capacitance. With
+   0.5 pF on VBNL the step took a good part of a 1 pF period to settle: INL 19.5 fF at tt, 21.4 fF
+   with 2 pF, and 16.1 fF with no capacitor, where VBNL settles in a few nanoseconds. The threshold
+   taps keep their 0.5 pF: 0.2 pF and 1.15 pF gave 15.7 and 15.8 fF.
+
+   These sizes give 16.1, 16.9 and 16.3 fF rms at tt, slow and fast on the schematic, and a gain
+   mismatch of 0.73 % rms over 20 seeds (osc_mismatch bench at tt). The figures in this entry and
+   the two before it come from the linearity and osc_mismatch benches at 10 ns steps, run on copies
+   of the netlist with only the named sizes changed; those copies are not kept.
+
+VBPC copy moved with the supply
+   With the comparator's bias copy made by a W 5 L 2 NMOS from VBN, the reading moved by 57.3 fF
+   between 1.4 and 1.95 V at tt (supply bench, 20 pF), against 50 fF, and the extracted core's
+   zero-load period at slow was 6.06 % (offset bench in the core's configuration). That NMOS sets
+   every comparator current, and its drain follows VDD. At W 20 L 8 the shift is 42.5 fF, the
+   extracted zero-load period at slow 4.32 % and the INL at tt 12.6 fF.
+
+Three flips at one crossing
+   With the faster comparator, the linearity bench at slow read a 30 pF period of 8.12 us, half the
+   real one: at every VL crossing OUT fell, rose and fell again within 3 ns, while OB rose on
+   XMol's current alone. A Schmitt trigger from OB to Q removed the extra flips, but it raised OB's
+   rising threshold, and the extracted core's zero-load period at slow went from 4.32 to 5.59 %
+   (offset bench in the core's configuration). With hysteresis on the falling side only it read
+   5.25 %. OB now has a second pull-up, a copy of XMol switched on by Q, so once Q falls OB runs on
+   at twice the current. That reads 4.78 %, and XMo still pulls OB down against both at the next
+   crossing because all three currents come from VBPC.
+
+Q and QB both low at slow
+   With CX open at slow, Q and QB were both low for up to 1.139 ns at an edge (open_sensor bench),
+   against the 1 ns of the open_sensor_latch row. QB's inverter was minimum size while QB drives
+   the steering and threshold switches and the output driver. It is now twice minimum.
+
+Q and QB on the drawn core
+   With CX open at slow, the extracted core left Q and QB both low for up to 3.71 ns at every VL
+   crossing (open_sensor bench in the scratch configuration with reltol = 1e-3, at a4cd1ba), and
+   the same run's waveforms show them both high for up to 2.92 ns at every VH crossing. Q and QB
+   each carry 80 to 90 fF of shielded wiring, 35 fF of it between the two, and QB followed Q
+   through one inverter, so one switch pair always moved a whole inverter delay after the other.
+   While both were high, XMsc and XMsd tied NODE to VSS and XMsh and XMsl tied VH to VL.
+
+   Q and QB now come from two cross-coupled NAND gates (QN and QBN) through two drivers. Each NAND
+   output can fall only once the other has risen, so at both crossings the falling one of Q and QB
+   leads and the two switch pairs are never on together. The gap is one NAND delay on a 12 fF node
+   plus the difference between the drivers' edges. OB still drives one minimum inverter (OBN), and
+   the keeper XMok now takes its gate from OBN instead of Q, so it turns on through 12 fF of wiring
+   instead of 90 fF. Each figure below is from ``signoff sim build/explore/xe.toml BENCH --corner
+   CORNER`` on the extracted bias and core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - circuit
+        - both low at slow
+        - count margin at slow
+        - supply shift at tt
+        - zero-load period at tt, slow and fast
+      * - inverter chain (a4cd1ba)
+        - 3.707 ns
+        - 2.249
+        - 98.18 fF
+        - 3.58, 5.05 and 3.24 %
+      * - NAND pair, stacks of W 0.84
+        - 0.673 ns
+        - 2.120
+        - not run
+        - not run
+      * - NAND pair, stacks of W 1.68
+        - 0.456 ns
+        - 2.117
+        - 67.14 fF
+        - 4.67, 5.30 and 4.45 %
+
+   With CX open, the longest gap reads 0.144 ns at tt and 0.122 ns at fast (``--corner tt,fast``),
+   and neither corner shows Q and QB both high. The drivers' PMOS are 2.5 times their NMOS, so the
+   rising edge is the slower one and the gap stays open at fast. A probe deck of the logic alone,
+   with the extracted wiring as lumped capacitors, closed it at fast (-14 ps) with drivers of 3.5
+   and 1.2 um, for 0.14 ns less at slow. That deck is not kept. At 30 pF and slow, OSC1's OUT, Q,
+   QB and OB each crossed VDD/2 six times between 3.1 and 60 us, at least 7.9 us apart, with a
+   period of 17.2 us (a scratch deck of the linearity bench at that one load), so the keeper on
+   OBN still stops the extra flips.
+
+   With the switch pairs apart, NODE keeps the charge that the overlap took at every VH crossing,
+   and the supply shift fell by 31 fF. OSC2's period with CX open grew from 203.6 to 216.2 ns for
+   the same reason. That charge had also shortened every period by a fixed time, so the zero-load
+   period rose, most at tt and fast, where the overlapping switches were strongest. In the core's
+   own configuration (``signoff sim signoff/hanoc_core.toml offset --corner slow``) it now reads
+   5.08 % at slow, against 4.78 % before (Three flips at one crossing), and misses the
+   zero_cap_period row. The six new local nets of the logic also made the channel between the
+   comparator rows 3.5 um taller, and A, B and REF gained 1.0, 1.8 and 2.1 fF of wiring. We kept
+   the NAND pair, because it meets the open_sensor_latch row with margin at every corner and
+   removes a third of the supply shift. The zero-load period is open.
+
+Gain at 1 pF after a trim at 8 pF
+   The trim sets g at 8 pF. At 1 pF the zero-load offset is a fifth of the period, so a mismatch
+   between the two oscillators' offsets moves g there. On 20 seeds at tt, g at 1 pF less g at 8 pF
+   had a spread of 1.09 % rms and up to 2.7 % (osc_mismatch bench at 8 pF and a copy at 1 pF), and
+   it follows the difference of the swings, so the comparator's delay is what differs. The first
+   six seeds of the trim bench with its load runs read 0.27 to 0.90 % at 1 pF against the
+   load_residual row's 0.5 %. Four times the area on the comparator's bias devices (VBPC copy,
+   tails and OB's load) brought the spread from 1.17 to 0.79 % rms on the first ten seeds, still above the
+   row, and quadrupled the gate capacitance on VBPC, so it was not kept. The row stays open.
+
+Linearity on the drawn core
+   The drawn core reads 32.9, 40.4 and 35.9 fF rms at tt, slow and fast (linearity bench on the
+   extracted bias, core and switch box), where the schematic of the same circuit reads about half.
+   Each comparator node carries 5.5 to 8.5 fF of wiring in the extraction, against the 0.5 fF that
+   the schematic's estimates gave, so every stage is slower, and the delay at a crossing changes
+   more between a 1 pF and a 30 pF ramp. The row is open. A tighter comparator layout, or more
+   current in its first stage, are the next things to try.
+
+Thresholds displaced at every edge
+   On the drawn core the comparator's own delay was not what bent T(C). We first tried single
+   changes on a copy of the extracted bias, core and switch box, with a five-load copy of the
+   linearity bench (1, 5, 13, 21 and 30 pF, five settled periods each) at tt. That copy reads
+   34.5 fF rms on the drawn core, where the full bench reads 32.7 fF (``signoff sim
+   build/explore/xe.toml linearity --corner tt``, where xe.toml is signoff/hanoc.toml at reltol =
+   1e-3). The copies and their script are not kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change in the extracted netlist
+        - INL, five loads, tt
+      * - none
+        - 34.5 fF
+      * - first-stage tail doubled (XMt W 24)
+        - 34.7 fF
+      * - second-stage tail doubled (XMt2 W 24)
+        - 33.1 fF
+      * - OB's load doubled (XMol W 2)
+        - 35.4 fF
+      * - XMo at W 1 L 0.25, a quarter of its gate on A2
+        - 30.0 fF
+      * - wiring between OB and A2, B2 moved to VSS
+        - 33.0 fF
+      * - no wiring on REF
+        - 26.5 fF
+      * - no wiring on A, B, A2, B2, OB, REF, T and T2
+        - 19.5 fF
+      * - OUT's coupling to VH and VL moved to VSS
+        - 28.6 fF
+      * - VH and VL taps at 2 pF (w = l = 32)
+        - 3.5 fF
+      * - taps at 2 pF, OUT's coupling to VH and VL moved to VSS
+        - 21.9 fF
+      * - taps at 1 pF, OUT's coupling to VH and VL moved to VSS
+        - 25.0 fF
+
+   More current in the comparator bought nothing. Between 1 and 30 pF the trip delay grows from 26
+   to 79 ns at VH and from 28 to 119 ns at VL, and almost all of that growth is the static overdrive
+   divided by the ramp rate, which is linear in C. The threshold itself moved instead. At the
+   moment NODE crossed it, VH read 489.4 mV at 1 pF, 504.0 mV at 5 pF and 507.4 mV at 30 pF.
+   Each edge throws charge onto the taps. OUT1's track runs beside VH and VL for about 100 um in
+   the drawn core (9.8 and 2.4 fF), and REF's wiring (8 fF) is recharged from VH or VL at every
+   switch. With 0.5 pF a rising Q moved VH by +20 mV and a falling Q by -31 mV at 30 pF, and with
+   OUT's coupling removed VH still fell by about 6 mV at each edge. The ladder took each step back
+   with a time constant near 0.7 us, so at 1 and 5 pF the next crossing came before VH had
+   recovered.
+
+   XCh and XCl are now 2 pF. With only that change the drawn core reads 2.5, 12.0 and 7.8 fF rms
+   at tt, slow and fast (``signoff sim build/explore/xe.toml linearity --corner C`` on the
+   extracted bias, core and switch box). OUT's track is left beside VH. With the taps at 2 pF its
+   step partly offsets the mean drop that REF's recharging leaves on VH, which grows with the
+   frequency, and shielding it read worse (21.9 fF above). A layout that shields OUT passed DRC
+   and LVS but was not kept.
+
+Zero-load period with 2 pF taps
+   The displaced thresholds had also shortened the small-load periods, which held the zero-load
+   intercept down. With 2 pF taps the offset bench read 5.27 % at slow against 5 % (``signoff
+   sim signoff/hanoc_core.toml offset --corner slow``). On copies of that run with single changes
+   in the extracted netlist:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - zero-load period at slow
+      * - taps at 1 pF instead of 2 pF
+        - 5.08 %
+      * - second-stage tail doubled (XMt2 W 24)
+        - 5.24 %
+      * - first-stage tail doubled (XMt W 24)
+        - 4.97 %
+      * - XMt at W 18
+        - 5.04 %
+      * - XMt at W 32
+        - 4.95 %
+      * - both tails doubled
+        - 4.89 %
+
+   At slow the second stage's tail already sits in triode, so a wider one gains little there. XMt
+   is now W 24, which the drawn core reads at 4.99 % (same command), with almost no margin. It adds
+   about 1.5 uA an oscillator at 1.4 V, and the power bench at tt reads 44.3 uW, within the 50 uW
+   row but well above our 30 uW aim (``signoff sim build/explore/xe.toml power --corner tt``).
+   With both changes the drawn core reads an INL of 2.4 fF at tt (linearity bench as above), and
+   the oscillators start within 31.0 us at slow (startup bench). At fast the INL reads 7.9 fF.
+   At slow, though, it reads 20.5 fF against 12.0 fF with XMt at W 12, with the 1 pF point 42.5 fF
+   below the line, so the linearity row is still open at slow. We have not probed why. The second
+   stage's tail is the first suspect, because it already sits in triode at 1.4 V and a wider
+   first-stage tail lifts A and B.
+
+Both changes together
+   With the 2 pF taps, XMt at W 24 and the NAND pair, the offset bench read 5.17 % at slow
+   (``signoff sim signoff/hanoc.toml offset --corner slow``, Gear steps at reltol 1e-3, which
+   read the inverter-chain core at 4.78 %, where the scratch runs with trapezoidal steps above
+   read 5.05 %). Each variant below was drawn, extracted and run with the same command.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - zero-load period at slow
+        - INL at slow
+      * - none
+        - 5.17 %
+        - 19.4 fF
+      * - XMol and XMol2 at W 2
+        - 5.05 %
+        - not run
+      * - XMol and XMol2 at W 2, XMx at W 0.5 (first stage cross-coupled at 0.6)
+        - 5.07 %
+        - not run
+      * - XMol and XMol2 at W 2, XMt at W 36
+        - 4.85 %
+        - not run
+      * - XMt2 at W 24
+        - 5.18 %
+        - not run
+      * - XMol and XMol2 at W 2, XMe at W 0.84 (second stage cross-coupled at 0.5)
+        - 4.91 %
+        - not run
+      * - XMol and XMol2 at W 3
+        - 4.80 %
+        - 14.5 fF
+      * - XMol and XMol2 at W 3, XMe at W 0.84
+        - 4.73 %
+        - 14.1 fF
+
+   We kept the last. OB rises on XMol's current until OBN flips, and at 0.5 uA that rise was the
+   longest single delay in the loop at slow. A faster second stage helps a little more, and the
+   INL at slow improved with both, which fits the suspicion that the second stage was the slow
+   part. The same command reads the zero-load period at 4.19 % at tt and 3.97 % at fast, the INL
+   at 6.2 fF at tt, and the open-sensor bench 0.477 ns both low and a count margin of 2.46 at slow.
+   The analog power at tt is now 47.2 uW (power bench), within the 50 uW row but far above our
+   30 uW aim: the first-stage tail at W 24 and OB's pull-ups at W 3 cost about 10 uW together.
+
+OSC1 stalled under mismatch
+   Run C (``make test`` on a fresh clone at 09b7663) met every row at its nominal corners, but in
+   6 of the 20 mismatch seeds of the trim bench OSC1 never completed two periods, and the other
+   seeds spread g from -4.7 to +10.1 % with residuals up to 4.57 %. With XMol at W 3 and the keeper
+   XMol2 at W 3, OB's pull-ups carried about 3 uA while OB had to fall, against about 3.6 uA that
+   XMo (2.4 times the A2 diode) could sink, so a few percent of mismatch left OB stuck or slow to
+   fall. XMo is now W 3 (3.6 times the diode) and XMol2 is back to W 1. On the first eight seeds
+   every oscillator then ran, with OSC1's period at 8 pF between 4.086 and 4.184 us where run C had
+   4.40 to 4.60 us (``signoff sim signoff/hanoc.toml trim --corner tt --samples 8``). Those eight
+   seeds read g from -1.85 to +1.82 % before the trim and residuals of 0.01 to 0.41 % after it.
+   The weaker keeper costs some of the zero-load period at slow again: the offset bench reads
+   4.97 % there (``signoff sim signoff/hanoc.toml offset --corner slow``), met with almost no
+   margin, and the linearity bench 19.3 fF at slow (``--corner slow``), also just met. The other
+   figures of Both changes together were not rerun on this circuit.
+
+Supply shift on the drawn core
+   On the drawn core the reading at 20 pF moves by 98.2 fF between 1.4 and 1.95 V at tt, against
+   50 fF (``signoff sim build/explore/xe.toml supply --corner tt``), by 108.9 fF with the taps at
+   2 pF, and by 119.2 fF once XMt is W 24 as well. The reading is 8 pF times a period ratio, so it
+   follows the zero-load offset c0 at about 1.4 times its move. A scratch deck with OSC1 at 1 and
+   30 pF at both supplies (tt) puts c0 at 364 fF at 1.4 V and 291 fF at 1.95 V as drawn. The
+   comparator's trip delay, extrapolated to zero load, is 8.2 ns a period shorter at 1.95 V, about
+   33 fF of the 73 fF. Its tails have little headroom at 1.4 V (T2 sits 0.14 V below VDD, so XMt2
+   is in triode), and every stage is faster at 1.95 V. More current
+   did not change the move: on the same deck with 2 pF taps c0 moved by 76 fF, 74 fF with XMt
+   doubled, 78 fF with both tails doubled, and 71 fF with OUT's coupling to VH, VL and VBPC moved
+   to VSS. That deck did not show the full bench's growth from 98.2 to 119.2 fF. The other 40 fF
+   have not been traced.
+
+   Those runs used trapezoidal steps at reltol 1e-3. With the project's Gear steps the supply bench
+   read 97.8 fF on the inverter-chain core, 78.0 fF with the 2 pF taps, XMt at W 24 and the NAND
+   pair, and 46.4 fF once OB's pull-up was three times stronger and the second stage cross-coupled
+   at half (Both changes together), so the row is met with 7 % to spare (``signoff sim
+   signoff/hanoc.toml supply --corner tt``). OB's slow rise and the second stage, short of headroom
+   at 1.4 V, made most of the delay that moved with the supply.
+
 Switch box and CREF
 -------------------
 
@@ -115,10 +428,51 @@ Tolerances moved the period
    agree with Gear integration to 0.005 % in the period ratio. Raising trtol to 4 moved the ratio
    by 1.4 %, and reltol = 1e-3 shortened one period by 14 %.
 
+Trapezoidal steps lost periods after start-up
+   The first CI run on the extracted core took 94 minutes, most of it in transients at reltol
+   2e-4. With reltol 1e-3 a trim pass ran in half the time and most periods agreed within 0.02 %,
+   but in one pass (seed 1, TRIM 19, swapped) OSC2's second to fourth periods came out 1.2, 3.0
+   and 0.4 % short before settling, while reltol 2e-4 gave 4.1763, 4.1709, 4.1685 us there. So
+   that trim pass chose TRIM 18 instead of 20 and left 0.48 % of residual instead of 0.04 %.
+   Trapezoidal integration rings at each comparator flip. Gear integration at reltol 1e-3 gave
+   4.1757, 4.1701, 4.1679 us in the same pass, 1.8 times faster than trapezoidal at 2e-4. It read
+   the trim passes of seeds 1 and 2 within 0.03 % of the tighter settings, with the same codes for
+   seed 1. Every run now uses Gear at reltol 1e-3, trtol 2.5 and chgtol 1e-16. With trapezoidal
+   steps at reltol 1e-3 and a 50 ns step limit the 13 and 30 pF periods jittered by 0.5 % and came
+   out up to 1 % short, so the linearity and supply benches keep their 10 ns limit.
+
+Test mode from periods
+   The co-simulated test mode at M = 64 and 16 pF is about 0.8 ms of two oscillators, and on the
+   extracted core it had not finished after the 30 minutes that signoff allows. The testmode bench
+   now takes nA and nB at M = 64 from each load's transistor periods and first edges through the
+   counter's window arithmetic, as the trim bench does at M = 256. The co-simulated test mode stays
+   in ``make convert-cosim``.
+
+Linearity last to finish
+   In a CI run the linearity rows come after the locked rows, so their three runs started about 23
+   minutes in and, at 20 minutes each with eight loads in one ngspice run, ended the whole run. The
+   linearity bench now runs each load as its own ngspice run, four at a time. At tt it read 6.131 fF
+   against 6.234 fF from the single run, with every period within 0.03 % (``signoff sim
+   signoff/hanoc.toml linearity --corner tt``); each run is now twelve guessed periods long, where
+   the single run scaled its length from the load before, so the 1 pF point averages fewer periods.
+
+Shorter period windows
+   After RUN rises the first period runs about 0.14 % long at 8 pF, and from the second on the
+   periods hold within 0.04 %, with a slow beat against the other oscillator. The trim, convert and
+   testmode benches now time four periods from the second rising edge instead of ten from the
+   third, and the linearity and supply benches average six settled periods instead of eight.
+
 Bias current read at the supply pin
    The top-level start-up bench first read the bias from its supply pin and gave 469 us at tt,
    because the pin also carries the oscillator edges through the bias-line decoupling. It now reads
    a probe unit of the charging source on VBP, as the block bench does, and gives 0 us.
+
+Supply ringing read as bias current
+   With the comparator oscillator the startup bench read bias_us = 310.8 us at fast, although the
+   bias had settled before the supply reached 1.4 V. Every logic edge rings the 1 nH bond wire for
+   about a nanosecond, and the probe unit's source current carries the displacement current of that
+   ringing, a few hundred nA either way. Samples that fell in a ringing burst below 90 % of the
+   final current counted as not settled. The bench now judges the probe current's mean over 1 us.
 
 Clock edges cost as much as the oscillators
    With a transistor buffer on each controller input, every 5 ns CLK edge cost about 250 time
@@ -162,3 +516,146 @@ Controller lost in a path with capitals
    hanoc.spice.cosim_model, which links the controller into the run's folder under a lower-case
    name and names that link. The runner reads ngspice's output as it comes and stops the run at
    the first sign that the controller did not load, with that line as the error.
+
+Crossings
+---------
+
+The sign-off corners pair the slow process with the low supply and the fast process with the high
+supply. Because the supply is unregulated, we also ran the linearity, offset, startup and
+switchbox_ron benches once each at five crossed conditions, from the schematic. The conditions are
+the corners cross_a to cross_e of a scratch configuration that includes the locked limits and copies
+the cells, these four benches and the [spice] settings of the sign-off configuration. Each figure
+comes from ``signoff sim -j 1 build/crossings.toml BENCH --corner cross_X --out
+build/cross_BENCH_cross_X``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - INL (at most 20 fF)
+     - zero-load period (at most 5 %)
+     - oscillator start-up (at most 50 us)
+     - bias start-up (at most 50 us)
+     - switch on-resistance (at most 2000 ohm)
+   * - cross_a: ff, 1.4 V, 70 C, res and cap low
+     - 16.49 fF
+     - 3.30 %
+     - 18.4 us
+     - 0 us
+     - 588 ohm
+   * - cross_b: ss, 1.95 V, 0 C, res and cap high
+     - 15.22 fF
+     - 3.62 %
+     - 26.7 us
+     - 29.7 us
+     - 116 ohm
+   * - cross_c: ff, 1.4 V, 0 C, res and cap low
+     - 18.41 fF
+     - 3.61 %
+     - 18.5 us
+     - 0 us
+     - 538 ohm
+   * - cross_d: ss, 1.4 V, 0 C, res and cap low
+     - 17.70 fF
+     - 4.66 %
+     - 21.4 us
+     - 0 us
+     - 1544 ohm
+   * - cross_e: ff, 1.95 V, 70 C, res and cap high
+     - 16.27 fF
+     - 2.90 %
+     - 28.9 us
+     - 0 us
+     - 112 ohm
+
+Every condition met every row, and both oscillators and the bias ran in every run. The INL comes
+closest to its row at cross_c (18.41 fF), and the zero-load period at cross_d (4.66 %), where the
+8 pF period is 3.39 us. The switch row is judged at the slow corner alone, and the transmission
+gates are weakest at cross_d (1544 ohm), the one crossed condition with ss devices on 1.4 V. The
+bias start-up of 29.7 us at cross_b is not a slow start. The probe unit already carries 0.384 uA at
+1.365 V, but the current keeps rising with the supply to 0.437 uA at 1.95 V, so 90 % of the final
+value is reached only at about 1.46 V. OSC1 is always the later oscillator (7.1 to 13.5 us for
+OSC2) because it carries the 20 pF sensor.
+
+Locking near CREF
+-----------------
+
+Two relaxation oscillators on one bias and one supply can pull each other when their periods are
+close, which would hold the count at a ratio of 1 near Cx = CREF. The lock bench runs both
+oscillators through the core for 250 periods, from the fourth rising edge, with Cx = CREF (1 + d) as
+a plain capacitor and CTRIM at code 16. CREF is measured first at each corner (7.953 pF at tt and
+9.012 pF at slow). Pulling would bend the smallest offsets towards a ratio of 1, while a fixed
+difference between CX and CREF moves every point by the same amount.
+
+The bench first placed hanoc_cref with a VDD pin that the cell no longer has, and stopped at tt
+on its first deck. The figures below come from the bench with that pin removed and with the 14th
+rising edge of each output measured as well, which is benches/lock.py as it stands, run as ``make
+lock-run LOCK_CTRIM=16 LOCK_JOBS=2`` would run it (HANOC_LOCK_PERIODS=250), at tt and then slow. The
+circuit was the schematic at commit dc67e63, with wire estimates and the VBPC copy's NMOS still at
+L 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - d
+     - T1/T2 at tt
+     - T1/T2 at slow
+   * - 0.1 %
+     - 1.0022053
+     - 1.0020587
+   * - 0.25 %
+     - 1.0036487
+     - 1.0034852
+   * - 0.5 %
+     - 1.0060584
+     - 1.0058844
+   * - 1 %
+     - 1.0108737
+     - 1.0106740
+   * - line_offset_pct
+     - 0.1242
+     - 0.1096
+   * - line_slope
+     - 0.9632
+     - 0.9577
+
+The four points lie on their line to within 0.00013 % at tt and 0.0005 % at slow, the 0.1 % point
+included, so the oscillators do not pull each other down to d = 0.1 %. The offset of 0.11 to 0.12 %
+is the fixed difference between the two oscillators with these loads.
+
+The test mode takes its periods soon after the oscillators start, so we also compared the mean
+period over the first 10 periods (fourth to 14th rising edge) with the mean over all 250. The table
+gives the first over the second, minus 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - d
+     - OSC1 at tt
+     - OSC2 at tt
+     - OSC1 at slow
+     - OSC2 at slow
+   * - 0.1 %
+     - -15.0 ppm
+     - -7.5 ppm
+     - -29.1 ppm
+     - -17.6 ppm
+   * - 0.25 %
+     - -13.0 ppm
+     - -10.2 ppm
+     - -29.0 ppm
+     - -26.4 ppm
+   * - 0.5 %
+     - -9.9 ppm
+     - -9.4 ppm
+     - -21.1 ppm
+     - -21.4 ppm
+   * - 1 %
+     - -6.5 ppm
+     - -9.2 ppm
+     - -10.7 ppm
+     - -23.7 ppm
+
+Every early mean is shorter, so both periods still lengthen slightly after the fourth edge, by at
+most 15 ppm at tt and 30 ppm at slow. That is under a hundredth of a count at M = 256 and far below
+the 0.5 % mismatch row, so the oscillators have settled for the test mode's purpose.

@@ -106,6 +106,23 @@ def running_after(edges, start, tolerance=0.02):
     raise MeasurementError("no two consecutive periods agree within the tolerance")
 
 
+def boxcar_mean(times, values, window):
+    """Mean of the waveform over the window that ends at each sample, from its integral.
+
+    Returns the times and means from the first instant at which a whole window lies behind.
+    """
+    times, values = _series(times, values)
+    if not window > 0:
+        raise MeasurementError("the averaging window must be positive")
+    if times[-1] - times[0] < window:
+        raise MeasurementError("the waveform is shorter than the averaging window")
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(times))))
+    ends = times[times >= times[0] + window]
+    behind = np.interp(ends - window, times, integral)
+    ahead = np.interp(ends, times, integral)
+    return ends, (ahead - behind) / window
+
+
 def settle_time(times, values, start, fraction=0.9, floor=None):
     """Time after start until the waveform reaches fraction of its final value and stays there.
 

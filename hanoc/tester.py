@@ -17,16 +17,23 @@ WINDOWS = tuple(32 << k for k in range(6))
 # there moves TRIM by several codes), so such pairs are refused, not trimmed on.
 MIN_COUNT = 150
 
-# CREF is a fixed part plus CTRIM units, all of one MIM layer, so a cap corner scales them together.
-CREF_FIXED_UNITS = 64
+# CREF is a fixed part plus CTRIM units of one MIM layer, so a cap corner scales them nearly together.
+# The CTRIM table is measured at tt. The off units' bottom-plate parasitics do not follow the MIM, and
+# at the slow and fast corners CREF(0)/CREF(16) moves by about 0.4 %, a third of a CTRIM step.
 CREF_TARGET_PF = 8.0
-C0_PF = 0.3
 
 TABLE_PATH = Path(__file__).with_name("trim_gain_tt.json")
+CREF_TABLE_PATH = Path(__file__).with_name("cref_tt.json")
 
 
 class TrimInputError(ValueError):
     """Counts or codes that the procedure refuses to trim on."""
+
+
+@dataclass(frozen=True)
+class CrefTable:
+    relative: tuple
+    c0_pf: float
 
 
 @dataclass(frozen=True)
@@ -50,16 +57,48 @@ def load_gain_table(path=TABLE_PATH):
 
 
 def check_gain_table(table):
+    return _positive_values(table, "trim table")
+
+
+def load_cref_table(path=None):
+    """CREF per CTRIM code (code 16 is 1) and the oscillators' zero-load offset c0, measured at tt."""
+    path = CREF_TABLE_PATH if path is None else path
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise TrimInputError(f"cannot read the CREF table {path}: {error}") from error
+    if not isinstance(record, dict):
+        raise TrimInputError(f"the CREF table {path} is not a record")
+    return CrefTable(check_cref_table(record.get("relative_cref")), check_c0(record.get("c0_pf")))
+
+
+def _positive_values(table, what):
     if not isinstance(table, (list, tuple)) or len(table) != CODES:
-        raise TrimInputError(f"the trim table must hold {CODES} values")
+        raise TrimInputError(f"the {what} must hold {CODES} values")
     values = []
     for value in table:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise TrimInputError(f"trim table entry {value!r} is not a positive number")
+            raise TrimInputError(f"{what} entry {value!r} is not a positive number")
         values.append(float(value))
     if abs(values[MID_CODE] - 1.0) > 1e-9:
-        raise TrimInputError("the trim table must be normalised to 1 at code 16")
+        raise TrimInputError(f"the {what} must be normalised to 1 at code 16")
     return tuple(values)
+
+
+def check_cref_table(table):
+    values = _positive_values(table, "CREF table")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise TrimInputError("the CREF table must rise with the code")
+    return values
+
+
+def check_c0(value):
+    """c0 in pF, at least zero and below the CREF target."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TrimInputError(f"c0 must be a number in pF, got {value!r}")
+    if not 0 <= value < CREF_TARGET_PF:
+        raise TrimInputError(f"c0 = {value} pF lies outside 0 to {CREF_TARGET_PF} pF")
+    return float(value)
 
 
 def _count(name, value):
@@ -98,24 +137,35 @@ def best_trim(gain, trim, table, candidates=range(CODES)):
     return best, scale * table[best]
 
 
-def cref_at(code, cref_now_pf, ctrim):
-    return cref_now_pf * (CREF_FIXED_UNITS + code) / (CREF_FIXED_UNITS + ctrim)
+def cref_at(code, cref_now_pf, ctrim, cref_table):
+    return cref_now_pf * cref_table[code] / cref_table[ctrim]
 
 
-def best_ctrim(count_a, count_b, ctrim, standard_pf, target_pf=CREF_TARGET_PF, c0_pf=C0_PF):
+def _standard(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise TrimInputError(f"the standard must be a positive capacitance in pF, got {value!r}")
+    return value
+
+
+def best_ctrim(count_a, count_b, ctrim, standard_pf, cref_table, c0_pf, target_pf=CREF_TARGET_PF):
     """CTRIM that brings CREF nearest the target, from nA/nB = ((Ctest + c0)/(CREF + c0))^2."""
-    if not isinstance(standard_pf, (int, float)) or not math.isfinite(standard_pf) or standard_pf <= 0:
-        raise TrimInputError(f"the standard must be a positive capacitance in pF, got {standard_pf!r}")
+    _standard(standard_pf)
     ratio = math.sqrt(count_a / count_b)
     cref_now = (standard_pf + c0_pf) / ratio - c0_pf
     if cref_now <= 0:
         raise TrimInputError("the counts imply a negative CREF")
-    best = min(range(CODES), key=lambda code: (abs(cref_at(code, cref_now, ctrim) - target_pf), abs(code - ctrim)))
+    best = min(
+        range(CODES),
+        key=lambda code: (abs(cref_at(code, cref_now, ctrim, cref_table) - target_pf), abs(code - ctrim)),
+    )
     return best, cref_now
 
 
-def trim_codes(count_a, count_b, window, trim, ctrim, standard_pf=None, table=None):
-    """First pass: TRIM from the product of the counts, CTRIM from their ratio when the load is known."""
+def trim_codes(count_a, count_b, window, trim, ctrim, standard_pf=None, table=None, cref_table=None, c0_pf=None):
+    """First pass: TRIM from the product of the counts, CTRIM from their ratio when the load is known.
+
+    The CREF table and c0 come from the measured file where they are not given.
+    """
     table = load_gain_table() if table is None else check_gain_table(table)
     _code("TRIM", trim)
     _code("CTRIM", ctrim)
@@ -124,7 +174,14 @@ def trim_codes(count_a, count_b, window, trim, ctrim, standard_pf=None, table=No
     new_ctrim = None
     cref_now = None
     if standard_pf is not None:
-        new_ctrim, cref_now = best_ctrim(count_a, count_b, ctrim, standard_pf)
+        _standard(standard_pf)
+        if cref_table is None or c0_pf is None:
+            measured = load_cref_table()
+            cref_table = measured.relative if cref_table is None else cref_table
+            c0_pf = measured.c0_pf if c0_pf is None else c0_pf
+        new_ctrim, cref_now = best_ctrim(
+            count_a, count_b, ctrim, standard_pf, check_cref_table(cref_table), check_c0(c0_pf)
+        )
     return TrimResult(
         trim=new_trim,
         ctrim=new_ctrim,
@@ -144,6 +201,52 @@ def refine_trim(count_a, count_b, window, trim, table=None):
     neighbours = [code for code in (trim - 1, trim, trim + 1) if 0 <= code < CODES]
     new_trim, predicted = best_trim(gain, trim, table, neighbours)
     return TrimResult(new_trim, None, gain, predicted, False, False, None)
+
+
+@dataclass(frozen=True)
+class Procedure:
+    trim: int
+    ctrim: int | None
+    first_counts: tuple
+    second_counts: tuple
+    second_pass: bool
+    chosen: TrimResult
+    refined: TrimResult
+
+    def figures(self):
+        """The passes' counts and the codes, named as the benches print them."""
+        return {
+            "pass1_na": self.first_counts[0],
+            "pass1_nb": self.first_counts[1],
+            "pass2_na": self.second_counts[0],
+            "pass2_nb": self.second_counts[1],
+            "trim_code": self.trim,
+            "ctrim_code": self.ctrim,
+        }
+
+
+def _pair(counts, trim):
+    pair = counts(trim, 0)
+    if not isinstance(pair, tuple) or len(pair) != 2:
+        raise TrimInputError(f"the count source gave {pair!r} at TRIM {trim}, not a pair (nA, nB)")
+    return pair
+
+
+def run_procedure(counts, window, standard_pf=None, table=None, cref_table=None, c0_pf=None):
+    """TRIM and CTRIM from test-mode passes; counts(trim, ctrim) returns the pair (nA, nB).
+
+    Every pass runs at CTRIM 0, so that OSC2 never runs at the standard's frequency. The first
+    pass at TRIM 16 chooses both codes. TRIM is then refined by one step at most from the counts
+    at the chosen code, which are the first pass's own when it kept code 16.
+    """
+    table = load_gain_table() if table is None else check_gain_table(table)
+    first = _pair(counts, MID_CODE)
+    chosen = trim_codes(*first, window, MID_CODE, 0, standard_pf, table, cref_table, c0_pf)
+
+    second_pass = chosen.trim != MID_CODE
+    second = _pair(counts, chosen.trim) if second_pass else first
+    refined = refine_trim(*second, window, chosen.trim, table)
+    return Procedure(refined.trim, chosen.ctrim, first, second, second_pass, chosen, refined)
 
 
 RECORD_FIELDS = ("nA", "nB", "M", "TRIM", "CTRIM")

@@ -151,11 +151,24 @@ def direct_count(folder, name, capacitance_pf, *, trim, ctrim, m_sel=0, stop_s=5
     return result.count
 
 
-def periods_deck(title, load, *, trim, ctrim, cycles, period_guess_s):
-    """Bias and core with RUN high: mean periods of both oscillators, direct then swapped."""
+def periods_deck(title, load, *, trim, ctrim, cycles, period_guess_s, span_s=None):
+    """Bias and core with RUN high: mean periods of both oscillators, direct then swapped.
+
+    Each oscillator is timed over cycles periods from its second rising edge. With span_s, for loads
+    where one oscillator runs many times faster than the other, each is timed instead over the fewest
+    whole periods that last span_s, from its first rising edge after two guessed periods.
+    """
     header, netlist, _ = spice.signoff_files()
-    first, last = 3, 3 + cycles
-    stop_s = 4e-6 + (last + 2) * period_guess_s
+    first, last = 2, 2 + cycles
+    if span_s is None:
+        stop_s = 4e-6 + (last + 1) * period_guess_s
+        timing = _cycle_timing(first, last, cycles)
+        shortfall = f"{last} periods"
+    else:
+        settle_s = 3e-6 + 2 * period_guess_s
+        stop_s = settle_s + span_s + 2.5 * period_guess_s
+        timing = _span_timing(settle_s, span_s)
+        shortfall = f"{span_s:.4g} s of periods"
     return f"""* {title}
 .include {header}
 .include {netlist}
@@ -200,13 +213,7 @@ while side lt 2
   let b1 = 0
   let a2 = 0
   let b2 = 0
-  meas tran a1 when v(osc1)=$&half rise={first}
-  meas tran b1 when v(osc1)=$&half rise={last}
-  meas tran a2 when v(osc2)=$&half rise={first}
-  meas tran b2 when v(osc2)=$&half rise={last}
-  if (b1 gt a1) and (b2 gt a2) and (a1 gt 0) and (a2 gt 0)
-    let p1 = (b1 - a1)/{cycles}
-    let p2 = (b2 - a2)/{cycles}
+  {timing}
     if side eq 0
       echo "t1_direct = $&p1"
       echo "t2_direct = $&p2"
@@ -219,13 +226,47 @@ while side lt 2
       echo "edge2_swapped = $&a2"
     end
   else
-    echo "error: an oscillator stopped before {last} periods"
+    echo "error: an oscillator stopped before {shortfall}"
   end
   let side = side + 1
 end
 .endc
 .end
 """
+
+
+def _cycle_timing(first, last, cycles):
+    return f"""meas tran a1 when v(osc1)=$&half rise={first}
+  meas tran b1 when v(osc1)=$&half rise={last}
+  meas tran a2 when v(osc2)=$&half rise={first}
+  meas tran b2 when v(osc2)=$&half rise={last}
+  if (b1 gt a1) and (b2 gt a2) and (a1 gt 0) and (a2 gt 0)
+    let p1 = (b1 - a1)/{cycles}
+    let p2 = (b2 - a2)/{cycles}"""
+
+
+def _span_timing(settle_s, span_s):
+    # A fast oscillator's first periods run about 0.1 % long while the bias settles, and its period
+    # beats with the other one's by as much, so it is timed late and over a fixed time, not a count.
+    return f"""let c1 = 0
+  let c2 = 0
+  let n1 = 1
+  let n2 = 1
+  meas tran a1 when v(osc1)=$&half rise=1 td={settle_s:.6g}
+  meas tran c1 when v(osc1)=$&half rise=2 td={settle_s:.6g}
+  meas tran a2 when v(osc2)=$&half rise=1 td={settle_s:.6g}
+  meas tran c2 when v(osc2)=$&half rise=2 td={settle_s:.6g}
+  if (c1 gt a1) and (c2 gt a2) and (a1 gt 0) and (a2 gt 0)
+    let n1 = ceil({span_s:.6g}/(c1 - a1))
+    let n2 = ceil({span_s:.6g}/(c2 - a2))
+    let r1 = 1 + n1
+    let r2 = 1 + n2
+    meas tran b1 when v(osc1)=$&half rise=$&r1 td={settle_s:.6g}
+    meas tran b2 when v(osc2)=$&half rise=$&r2 td={settle_s:.6g}
+  end
+  if (b1 gt a1) and (b2 gt a2) and (a1 gt 0) and (a2 gt 0)
+    let p1 = (b1 - a1)/n1
+    let p2 = (b2 - a2)/n2"""
 
 
 @dataclass(frozen=True)
@@ -247,10 +288,9 @@ class Periods:
         return count_a, count_b
 
 
-def periods(folder, name, load, *, trim, ctrim, cycles=10, period_guess_s=20e-6):
-    figures = spice.run(
-        periods_deck(name, load, trim=trim, ctrim=ctrim, cycles=cycles, period_guess_s=period_guess_s), folder, name
-    )
+def periods(folder, name, load, *, trim, ctrim, cycles=4, period_guess_s=20e-6, span_s=None):
+    deck = periods_deck(name, load, trim=trim, ctrim=ctrim, cycles=cycles, period_guess_s=period_guess_s, span_s=span_s)
+    figures = spice.run(deck, folder, name)
     return Periods(*spice.require(
         figures, "t1_direct", "t1_swapped", "t2_direct", "t2_swapped",
         "edge1_direct", "edge1_swapped", "edge2_direct", "edge2_swapped",
@@ -260,3 +300,25 @@ def periods(folder, name, load, *, trim, ctrim, cycles=10, period_guess_s=20e-6)
 def sensor(capacitance_pf):
     """Sensor or standard: the capacitance in series with 200 ohm."""
     return f"Rsensor cx sensor 200\nCsensor sensor 0 {capacitance_pf}p"
+
+
+class PeriodCounts:
+    """Test-mode counts for the tester procedure, from the transistors' periods through the
+    counter's window arithmetic.
+
+    Every call simulates both oscillators direct and swapped at the codes given, and the runs are
+    kept by code so that a bench can reuse the periods at the codes it ends on.
+    """
+
+    def __init__(self, folder, load, window, period_guess_s):
+        self.folder = folder
+        self.load = load
+        self.window = window
+        self.period_guess_s = period_guess_s
+        self.runs = {}
+
+    def __call__(self, trim, ctrim):
+        name = f"trim_pass{len(self.runs) + 1}"
+        run = periods(self.folder, name, self.load, trim=trim, ctrim=ctrim, period_guess_s=self.period_guess_s)
+        self.runs[(trim, ctrim)] = run
+        return run.test_counts(self.window)

@@ -32,7 +32,7 @@ def main():
     table = check_gain_table([found[code] for code in range(CODES)])
     record = {
         "generated_by": "python -m hanoc.trim_table (make trim-table)",
-        "run": "signoff sim benches/characterise.toml trim_table --corner tt, schematic, one oscillator at 8 pF",
+        "run": "signoff sim benches/characterise.toml trim_table --corner tt, extracted oscillator and bias, one oscillator at 8 pF",
         "relative_gain": [round(value, 6) for value in table],
     }
     TABLE_PATH.write_text(json.dumps(record, indent=1) + "\n")

@@ -54,6 +54,9 @@ module hanoc_ctrl #(
   logic [2:0]  m_select;
   logic        counters_clear;
 
+  // A swapped count above 12 M sets OPEN. 1 pF reads 6 to 7.5 M and an open sensor more than 18 M.
+  localparam int unsigned OPEN_LIMIT_M = 12;
+
   logic [10:0] window_length;
   logic [14:0] open_limit;
 
@@ -74,7 +77,7 @@ module hanoc_ctrl #(
 
   // Window length and open-sensor limit
   assign window_length = 11'd32 << ((m_select > 3'd5) ? 3'd5 : m_select);
-  assign open_limit    = {window_length, 4'd0};
+  assign open_limit    = 15'(window_length * OPEN_LIMIT_M);
 
   // Reset release
   // RST_N asserts everything at once but is released through two CLK flops, so no CLK-domain

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from hanoc import spice
+from hanoc.open_sensor import OPEN_LIMIT_M
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "hanoc_ctrl.sv"
@@ -239,14 +240,19 @@ def test_overflow_saturates(controller, tmp_path):
     assert result["open"] == 0
 
 
-def test_open_sensor(controller, tmp_path):
-    case = Case(loads(cx=0.3, cref=8), m_sel=0)
-    assert case.expected(swapped=True) > 16 * case.m
+# The limit comes from the Python side, so this case also checks that the controller agrees with it,
+# with counts 2 % either side of it and with the sensor open.
+@pytest.mark.parametrize("cx", [0.3, 8 / (1.02 * OPEN_LIMIT_M), 8 / (0.98 * OPEN_LIMIT_M)])
+def test_open_sensor(controller, tmp_path, cx):
+    case = Case(loads(cx=cx, cref=8), m_sel=0)
+    expected = case.expected(swapped=True)
+    limit = OPEN_LIMIT_M * case.m
+    assert abs(expected - limit) > 2
     result = simulate(case, tmp_path, controller)
     check_finished(result)
-    assert result["open"] == 1
+    assert result["open"] == int(expected > limit), result
     assert result["swapped"] == 1
-    assert within_one(result["count"], case.expected(swapped=True)), result
+    assert within_one(result["count"], expected), result
 
 
 def test_timeout_with_osc1_stopped(tmp_path):

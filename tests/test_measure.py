@@ -58,6 +58,30 @@ def test_settle_time_of_an_exponential():
     assert measure.settle_time(times, current, 20e-6) == 0.0
 
 
+def test_boxcar_mean_of_a_ramp_lags_half_a_window():
+    times = np.linspace(0.0, 10e-6, 1001)
+    ends, means = measure.boxcar_mean(times, 2.0 * times, 1e-6)
+    assert ends[0] == pytest.approx(1e-6)
+    assert means == pytest.approx(2.0 * (ends - 0.5e-6), rel=1e-9)
+
+
+def test_boxcar_mean_removes_a_fast_ringing():
+    times = np.linspace(0.0, 10e-6, 200001)
+    ringing = 0.5e-6 * np.sin(2 * np.pi * 2e9 * times)
+    ends, means = measure.boxcar_mean(times, 1e-6 + ringing, 1e-6)
+    assert np.max(np.abs(means - 1e-6)) < 1e-9
+
+
+def test_boxcar_mean_refuses_a_bad_window():
+    times = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(MeasurementError):
+        measure.boxcar_mean(times, times, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.boxcar_mean(times, times, 2e-6)
+    with pytest.raises(MeasurementError):
+        measure.boxcar_mean(times, times[:5], 0.1e-6)
+
+
 def test_settle_time_refuses_a_dead_bias():
     times = np.linspace(0.0, 1e-3, 101)
     with pytest.raises(MeasurementError):
