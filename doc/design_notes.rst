@@ -517,6 +517,17 @@ Controller lost in a path with capitals
    name and names that link. The runner reads ngspice's output as it comes and stops the run at
    the first sign that the controller did not load, with that line as the error.
 
+Planted switch slip that no bench could see
+   The planted slip narrowed one transmission gate's NMOS in the schematic alone. Once
+   switchbox_ron simulated the extracted switch box, which the layout script draws at its own
+   sizes, the slip reached no netlist that the row simulates, and the fault check failed ("no item
+   of spec:switchbox_ron went from pass to fail"). The layout script now takes the transmission
+   gates' lengths from two named constants, and the planted slip sets the four NMOS to L 1 um in
+   the script and the schematic alike, with the layout rebuilt in the copy. The extracted switch
+   box still matches its schematic, and switchbox_ron at slow reads 3279 ohm with the slip against
+   1544 ohm without it (``signoff sim signoff/hanoc.toml switchbox_ron --corner slow`` on a copy with
+   the patch applied and the layout rebuilt).
+
 Crossings
 ---------
 

@@ -409,6 +409,10 @@ N_BAR_Y = N_TOP - 0.5
 CX_BAR_Y = N_TOP + 0.5
 CX_METAL = (N_TOP + 0.1, N_TOP + 0.65)
 N_STRAP_END = N_BOTTOM + 0.3
+# Gate lengths of the transmission gates, as in the schematic: the switchbox_ron bench on the
+# extracted switch box is what holds the NMOS at minimum length
+TG_NMOS_LENGTH = 0.15
+TG_PMOS_LENGTH = 0.15
 
 
 def transmission_gate(d):
@@ -419,13 +423,13 @@ def transmission_gate(d):
     on the slow corner's switchbox_ron bench. The PMOS sits between the NMOS and the spines in
     a well that spans the centre. Returns both transistors.
     """
-    p_x0 = -(5 * SPINE_PITCH + 0.2) - 0.5 - mos_size(0.15)
-    n_x0 = p_x0 - 0.18 - 0.4 - mos_size(0.15)
+    p_x0 = -(5 * SPINE_PITCH + 0.2) - 0.5 - mos_size(TG_PMOS_LENGTH)
+    n_x0 = p_x0 - 0.18 - 0.4 - mos_size(TG_NMOS_LENGTH)
     # N on the left column, CX on the right. Met1 only at the N strap, at the N bar and above
     # the diffusion, so that the columns face each other in li1 alone.
     n_metal = [(N_BOTTOM + 0.05, N_BOTTOM + 0.55), (N_BAR_Y - 0.25, N_BAR_Y + 0.25)]
-    nmos = mos(d, n_x0, N_BOTTOM, 10, 0.15, metal=[n_metal, [CX_METAL]])
-    pmos = mos(d, p_x0, N_TOP - 1, 1, 0.15, p_type=True)
+    nmos = mos(d, n_x0, N_BOTTOM, 10, TG_NMOS_LENGTH, metal=[n_metal, [CX_METAL]])
+    pmos = mos(d, p_x0, N_TOP - 1, 1, TG_PMOS_LENGTH, p_type=True)
     d.box(NWELL, p_x0 - 0.18, N_TOP - 1.18, 0, N_TOP + 0.18)
 
     # CX on the right column of each, N on the left
