@@ -81,6 +81,20 @@ lock-run: setup layout
 	        signoff sim benches/long.toml lock --corner $$corner --out build/signoff/lock_$$corner || exit 1; \
 	done
 
+# The offset, startup, switchbox_ron and linearity benches once at each crossed condition of
+# benches/crossings.toml, CROSS_JOBS runs at a time; each linearity run takes four cores of its own.
+# A missed row or a failed run fails the target once every run has ended.
+CROSS_BENCHES := offset startup switchbox_ron linearity
+CROSS_CORNERS := cross_a cross_b cross_c cross_d cross_e
+CROSS_JOBS ?= 2
+.PHONY: crossings
+crossings: setup rtl layout
+	@mkdir -p build/crossings; \
+	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo "$$bench $$corner"; done; done | \
+	xargs -P $(CROSS_JOBS) -n 2 sh -c 'signoff sim -j 1 benches/crossings.toml $$0 --corner $$1 \
+	    --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1 \
+	    || { tail -n 3 build/crossings/$$0_$$1.log; echo "$$0 at $$1: missed or failed, see build/crossings/$$0_$$1.log"; exit 1; }; tail -n 3 build/crossings/$$0_$$1.log'
+
 # The trim's load independence: the trim bench with periods at 1 and 30 pF as well, 20 seeds at
 # tt, about 2.5 hours of one core (row load_residual of benches/long.toml)
 LOAD_RESIDUAL_JOBS ?= 4

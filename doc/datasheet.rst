@@ -114,11 +114,9 @@ Pins
 Characteristics
 ---------------
 
-Each figure is from the extracted blocks, in run C: ``make test`` through .ci/run on a fresh clone
-at commit 09b7663. Corners: tt is tt, 1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high resistors and
-capacitors; fast is ff, 1.95 V, 70 C with low resistors and capacitors. After run C, OB's pull-down
-XMo was widened and its keeper weakened, because OSC1 stalled in 6 of the 20 mismatch seeds; the
-final circuit has not had a whole run (README, Results).
+Each figure is from the extracted blocks, in run D: ``make test`` through .ci/run on a fresh clone
+at commit 749de90 (README, Results). Corners: tt is tt, 1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high
+resistors and capacitors; fast is ff, 1.95 V, 70 C with low resistors and capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -130,34 +128,34 @@ final circuit has not had a whole run (README, Results).
      - fast
    * - count_20p_typical: count at 20 pF, M = 32, after trim
      - 76 to 84
-     - 78.0
+     - 78
      -
      -
    * - count_20p: the same at every corner
      - 75 to 85
-     - 78.0
-     - 78.0
-     - 79.0
+     - 78
+     - 78
+     - 79
    * - zero_cap_period: zero-load period over T(8 pF)
      - at most 5 %
-     - 4.19
-     - 4.73
+     - 4.11
+     - 4.97
      - 3.97
    * - zero_cap_period (core alone): the same, core configuration
      - at most 5 %
-     - 4.19
-     - 4.73
+     - 4.11
+     - 4.97
      - 3.97
    * - residual_mismatch: worst of 20 seeds after trim
      - at most 0.5 %
-     - 4.57 %, and OSC1 stalled in 6 seeds
+     - 0.413
      -
      -
    * - oscillator_startup: later oscillator after 1.4 V
      - at most 50 us
-     - 23.5
-     - 31.6
-     - 29.1
+     - 26.8
+     - 28.5
+     - 20.4
    * - bias_startup: bias current to 90 % after 1.4 V
      - at most 50 us
      - 0
@@ -165,7 +163,7 @@ final circuit has not had a whole run (README, Results).
      - 0
    * - power: converting 30 pF, analog part
      - at most 50 uW
-     - 47.2
+     - 46.7
      -
      -
    * - switchbox_ron: project row, 0 to 0.55 V
@@ -175,29 +173,29 @@ final circuit has not had a whole run (README, Results).
      -
    * - testmode_load_agnostic: project row, M = 64
      - at most 1 step
-     - 0.105
+     - 0.210
      -
      -
    * - linearity_inl: project row, rms after the best line
      - at most 20 fF
-     - 6.23
-     - 14.1
-     - 9.06
+     - 2.29
+     - 19.3
+     - 4.07
    * - supply_reading_shift: project row, 1.4 against 1.95 V
      - at most 50 fF
-     - 46.4
+     - 78.7, not met (pending)
      -
      -
    * - open_sensor_count: project row, swapped count over 12 M
      - at least 1.5
-     - 2.48
-     - 2.46
-     - 2.32
+     - 2.37
+     - 2.37
+     - 2.21
    * - open_sensor_latch: project row, Q and QB both low
      - at most 1 ns
-     - 0.135
-     - 0.477
-     - 0.123
+     - 0.159
+     - 0.478
+     - 0.133
 
 Blocks
 ------
@@ -238,11 +236,15 @@ Blocks
 Known limits of this release
 ----------------------------
 
-The analog power at tt is 47.2 uW, within the specification's 50 uW but far above the 30 uW we aim
+The analog power at tt is 46.7 uW, within the specification's 50 uW but far above the 30 uW we aim
 at, because the comparator's first-stage tail and OB's pull-ups were made stronger to hold the
 zero-load period at slow on the drawn core. The controller's power comes on top.
 
-The zero-load period at slow and the supply shift at tt meet their rows with little margin (run C).
+The zero-load period at slow (4.97 % against 5), the linearity at slow (19.3 fF against 20) and the
+residual mismatch (0.413 % against 0.5) meet their rows with little margin, and the supply shift at
+tt (78.7 fF against 50) does not meet its row (run D). The reading follows the zero-load offset,
+which the comparator's trip delay moves with the supply; the pull-down of OB that keeps OSC1
+running under mismatch made that move larger (design notes, Supply shift on the drawn core).
 
 The trim sets the gain at 8 pF. At 1 pF the zero-load offset is a fifth of the period, and the two
 oscillators' comparator delays differ, so the gain there differed by up to 0.9 % after the trim on

@@ -368,8 +368,9 @@ Both changes together
    30 uW aim: the first-stage tail at W 24 and OB's pull-ups at W 3 cost about 10 uW together.
 
 OSC1 stalled under mismatch
-   Run C (``make test`` on a fresh clone at 09b7663) met every row at its nominal corners, but in
-   6 of the 20 mismatch seeds of the trim bench OSC1 never completed two periods, and the other
+   Run C (``make test`` on a fresh clone of the previous circuit, which did not land) met every
+   row at its nominal corners, but in 6 of the 20 mismatch seeds of the trim bench OSC1 never
+   completed two periods, and the other
    seeds spread g from -4.7 to +10.1 % with residuals up to 4.57 %. With XMol at W 3 and the keeper
    XMol2 at W 3, OB's pull-ups carried about 3 uA while OB had to fall, against about 3.6 uA that
    XMo (2.4 times the A2 diode) could sink, so a few percent of mismatch left OB stuck or slow to
@@ -379,8 +380,9 @@ OSC1 stalled under mismatch
    seeds read g from -1.85 to +1.82 % before the trim and residuals of 0.01 to 0.41 % after it.
    The weaker keeper costs some of the zero-load period at slow again: the offset bench reads
    4.97 % there (``signoff sim signoff/hanoc.toml offset --corner slow``), met with almost no
-   margin, and the linearity bench 19.3 fF at slow (``--corner slow``), also just met. The other
-   figures of Both changes together were not rerun on this circuit.
+   margin, and the linearity bench 19.3 fF at slow (``--corner slow``), also just met. Run D
+   (README, Results), the first whole run of this circuit, met every row except the supply shift:
+   all 20 seeds ran, with residuals of 0.006 to 0.413 %.
 
 Supply shift on the drawn core
    On the drawn core the reading at 20 pF moves by 98.2 fF between 1.4 and 1.95 V at tt, against
@@ -402,6 +404,10 @@ Supply shift on the drawn core
    at half (Both changes together), so the row is met with 7 % to spare (``signoff sim
    signoff/hanoc.toml supply --corner tt``). OB's slow rise and the second stage, short of headroom
    at 1.4 V, made most of the delay that moved with the supply.
+
+   The change that followed (OSC1 stalled under mismatch: XMo at W 3, XMol2 back to W 1) undid
+   that. Run D (README, Results) reads 78.69 fF at tt on the final circuit, so the row is open again;
+   its next attempt has to shorten OB's fall and rise without giving up XMo's margin under mismatch.
 
 Switch box and CREF
 -------------------

@@ -313,8 +313,9 @@ detectors, and the entries after it).
        tt, slow and fast, which alone allows 6.9 bits at fast.
      - high
      - One comparator of static stages, whose delay does not grow with the ramp's duration. The
-       schematic reads 16.1 to 16.9 fF at the three corners. The drawn core reads 32.9 to 40.4 fF,
-       because the wiring on the comparator's inner nodes slows it, and the row is pending.
+       drawn core first read 32.9 to 40.4 fF, because the wiring on the comparator's inner nodes
+       slowed it. With 2 pF taps and the faster stages, run D (README, Results) reads 2.29, 19.3
+       and 4.07 fF at tt, slow and fast, met at slow with little margin.
      - ``linearity`` bench at tt, slow and fast (project row linearity_inl, at most 20 fF), with
        ``hanoc.linearity`` and its tests
    * - 15
@@ -367,11 +368,12 @@ detectors, and the entries after it).
    * - 21
      - TRIM reaches -4.36 to +5.84 % of g against a sigma of 1.38 %, 3.16 sigma on the short side.
      - medium
-     - The pre-trim spread of g fell to 0.73 % rms over 20 seeds (osc_mismatch bench at tt, on the
-       schematic). The table measured on the drawn oscillator reaches about 3.2 % of g on one side
-       and 4.5 % on the other, 4.4 and 6.2 sigma. With two codes (about 0.5 %) kept spare, the short
-       side holds 3.7 sigma, just under the 3.8 asked, and the reach is not centred. The bank has
-       not been resized yet.
+     - Not fixed. The table measured on the drawn oscillator (hanoc/trim_gain_tt.json) reaches
+       -4.32 % of g at code 0 and +3.34 % at code 31. In run D the trim bench's 20 seeds read g
+       before the trim with 1.35 % rms (-2.01 to +2.94 %), so the short side holds 2.5 sigma,
+       against the 3.8 asked. The 0.73 % rms that the osc_mismatch bench read on an earlier
+       schematic does not hold for the final comparator. The bank has not been resized, and the
+       table was measured before OB's pull-down was widened.
      - ``trim`` bench, 20 seeds (row residual_mismatch), and hanoc/trim_gain_tt.json
    * - 22
      - The tester takes a CREF step of CREF(0)/64, 3.6 % too large, which cost a 1 % gain error at tt.

@@ -29,36 +29,36 @@ and a Python tester procedure turns its two counts into the TRIM and CTRIM codes
 ## Results
 
 signoff simulates every bench on the drawn and extracted blocks (bias, core and switch box,
-capacitance only), so the transistor figures below are extracted ones. Run C is the README's test
-command (`make test`, as CI runs it, through .ci/run with an empty HOME) on a fresh clone at commit
-09b7663, on 8 cores; it took 58 minutes and ended in SIGNOFF FAIL. In 6 of the 20
-mismatch seeds OSC1 stalled, and the others spread g from -4.7 to +10.1 %, most likely because OB's
-pull-ups had become nearly as strong as the device that pulls OB down. After run C that device (XMo) was
-made 1.5 times wider and the keeper (XMol2) three times weaker; on the first eight seeds every
-oscillator then ran, with periods at 8 pF within 2.4 % of each other (`signoff sim
-signoff/hanoc.toml trim --corner tt --samples 8`). No whole run of the final circuit was made
-before this commit, so the figures below are run C's, of the circuit before that change. The real-number model is not built yet, so there is
-no model column. The pending list (signoff/pending) holds every row that is not met or not built,
-and CI prints it.
+capacitance only), so the transistor figures below are extracted ones. They come from run D: the
+README's test command (`make test`, as CI runs it, through .ci/run with an empty HOME) on a fresh
+clone at commit 749de90, on 8 cores, which ended in SIGNOFF OPEN for signoff/hanoc.toml (every
+failure on the pending list) and SIGNOFF PASS for signoff/hanoc_core.toml. The real-number model is
+not built yet, so there is no model column. The pending list (signoff/pending) holds every row that
+is not met or not built, and CI prints it.
 
 | row | limit | tt | slow | fast | view |
 |---|---|---|---|---|---|
-| count_20p_typical: count at 20 pF, M = 32, after trim | 76 to 84 | 78.0 |  |  | extracted |
-| count_20p: the same at every corner | 75 to 85 | 78.0 | 78.0 | 79.0 | extracted |
-| zero_cap_period: zero-load period over T(8 pF) | at most 5 % | 4.19 | 4.73 | 3.97 | extracted |
-| zero_cap_period (core alone): the same, core configuration | at most 5 % | 4.19 | 4.73 | 3.97 | extracted |
-| residual_mismatch: worst of 20 seeds after trim | at most 0.5 % | 4.57, and 6 seeds stalled | | | extracted |
-| oscillator_startup: later oscillator after 1.4 V | at most 50 us | 23.5 | 31.6 | 29.1 | extracted |
+| count_20p_typical: count at 20 pF, M = 32, after trim | 76 to 84 | 78 |  |  | extracted |
+| count_20p: the same at every corner | 75 to 85 | 78 | 78 | 79 | extracted |
+| zero_cap_period: zero-load period over T(8 pF) | at most 5 % | 4.11 | 4.97 | 3.97 | extracted |
+| zero_cap_period (core alone): the same, core configuration | at most 5 % | 4.11 | 4.97 | 3.97 | extracted |
+| residual_mismatch: worst of 20 seeds after trim | at most 0.5 % | 0.413 | | | extracted |
+| oscillator_startup: later oscillator after 1.4 V | at most 50 us | 26.8 | 28.5 | 20.4 | extracted |
 | bias_startup: bias current to 90 % after 1.4 V | at most 50 us | 0 | 0 | 0 | extracted |
-| power: converting 30 pF, analog part | at most 50 uW | 47.2 |  |  | extracted |
+| power: converting 30 pF, analog part | at most 50 uW | 46.7 |  |  | extracted |
 | switchbox_ron: project row, 0 to 0.55 V | at most 2000 ohm |  | 1544 |  | extracted |
-| testmode_load_agnostic: project row, M = 64 | at most 1 step | 0.105 |  |  | extracted |
-| linearity_inl: project row, rms after the best line | at most 20 fF | 6.23 | 14.1 | 9.06 | extracted |
-| supply_reading_shift: project row, 1.4 against 1.95 V | at most 50 fF | 46.4 |  |  | extracted |
-| open_sensor_count: project row, swapped count over 12 M | at least 1.5 | 2.48 | 2.46 | 2.32 | extracted |
-| open_sensor_latch: project row, Q and QB both low | at most 1 ns | 0.135 | 0.477 | 0.123 | extracted |
+| testmode_load_agnostic: project row, M = 64 | at most 1 step | 0.210 |  |  | extracted |
+| linearity_inl: project row, rms after the best line | at most 20 fF | 2.29 | 19.3 | 4.07 | extracted |
+| supply_reading_shift: project row, 1.4 against 1.95 V | at most 50 fF | 78.7, not met (pending) |  |  | extracted |
+| open_sensor_count: project row, swapped count over 12 M | at least 1.5 | 2.37 | 2.37 | 2.21 | extracted |
+| open_sensor_latch: project row, Q and QB both low | at most 1 ns | 0.159 | 0.478 | 0.133 | extracted |
 | enob, enob_stretch, model_agreement | 7.5 bits, 8.5 bits, 1 % | not built | | | model |
 | logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, slack at least 0 | not built | | | logic |
+
+Three rows are met with little margin: the zero-load period at slow (4.97 % against 5), the
+linearity at slow (19.3 fF against 20) and the residual mismatch (0.413 % against 0.5, seed 1). The
+supply shift is not met: the reading follows the zero-load offset, which the comparator's trip
+delay moves with the supply (design notes, Supply shift on the drawn core).
 
 The trim's load independence (row load_residual of benches/long.toml) runs outside CI as
 `make load-residual`; its first six seeds read up to 0.90 % at 1 pF against 0.5 % on an earlier
@@ -79,10 +79,15 @@ make test        # Python tests, then signoff run on every configuration in sign
 ```
 
 `make convert` draws the layout and takes about 12 minutes on one core. `make test` is what CI runs
-(.ci/run); it took 58 minutes on 8 cores in run C, over the 40 minutes we aim at. The open-sensor
-bench alone ran 25 to 30 minutes a corner there, at the end of the run. `make convert-cosim` runs the convert bench
-with co-simulated test-mode passes at M = 256 instead, about an hour at tt; it was last run on the
-first oscillator, not on this one.
+(.ci/run). Run D took 34 minutes on 8 cores (185 minutes of processor time) in a clone whose path
+holds capitals, while three single-core supply runs shared the machine. `make test` on commit
+9a11cef, with the same circuits, took 29.5 minutes (171 minutes of processor time) in a local
+checkout. The project runs from any path: every deck that co-simulates the controller links the
+compiled controller into its run folder under a lower-case name, because ngspice lowercases the
+path it is given. CI's last lines are each configuration's SIGNOFF line and the groups that failed,
+and the pending list is printed before the runs. `make convert-cosim` runs the convert bench with
+co-simulated test-mode passes at M = 256 instead, about an hour at tt. It was last run on the first
+oscillator, not on this one.
 
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, which is the state of this release.
@@ -90,7 +95,9 @@ failed is on the pending list, which is the state of this release.
 Other targets: `make layout` writes the drawn blocks to build/gds (layout/README.md), `make trim-table`
 and `make cref-table` measure the TRIM and CTRIM tables and c0 that the tester procedure uses
 (hanoc/trim_gain_tt.json, hanoc/cref_tt.json), `make lock-run` and `make load-residual` are the long
-runs above, and `make layout-plot` draws doc/hanoc_core_layout.png.
+runs above, `make crossings` runs the offset, startup, switchbox_ron and linearity benches at the
+five crossed conditions of benches/crossings.toml, and `make layout-plot` draws
+doc/hanoc_core_layout.png.
 
 ## Layout of the repository
 
