@@ -406,8 +406,49 @@ Supply shift on the drawn core
    at 1.4 V, made most of the delay that moved with the supply.
 
    The change that followed (OSC1 stalled under mismatch: XMo at W 3, XMol2 back to W 1) undid
-   that. Run D (README, Results) reads 78.69 fF at tt on the final circuit, so the row is open again;
-   its next attempt has to shorten OB's fall and rise without giving up XMo's margin under mismatch.
+   that. Run D (README, Results) reads 78.69 fF at tt on the final circuit, so the row is open again.
+
+   We then tried six sizes of OB's pull-down XMo and keeper XMol2 on copies of the final circuit,
+   each drawn by the layout script, extracted (``signoff extract signoff/hanoc_core.toml
+   hanoc_core``, LVS matched) and run through ``signoff sim signoff/hanoc.toml supply --corner tt``.
+   None of them landed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - XMo (W/L)
+        - XMol2 (W/L)
+        - shift
+      * - 3/0.5 (final circuit)
+        - 1/1
+        - 78.69 fF
+      * - 4.5/0.5
+        - 3/1
+        - 85.68 fF
+      * - 3/0.5
+        - 2/1
+        - 80.02 fF
+      * - 6/0.5
+        - 3/1
+        - 95.80 fF
+      * - 1.5/0.25
+        - 1/1
+        - 65.92 fF
+      * - 1/0.15
+        - 1/1
+        - no value, neither oscillator ran at 1.4 V
+      * - 2/0.25
+        - 1/1
+        - 138.41 fF
+
+   Almost the whole shift sits at 20 pF, and the reading at 8 pF moves by 2 fF or less. That is
+   what a zero-load offset c0 common to both oscillators does: the 20 pF reading moves by about
+   1.5 times c0's move, so c0 falls by about 44 fF from 1.4 to 1.95 V with XMo at 1.5/0.25 and by
+   about 52 fF on the final circuit. A wider XMo loads A2 and slows the second stage, which has
+   the least headroom at 1.4 V, and a stronger keeper did not help. The smallest gate (1.5/0.25)
+   did best, but 2/0.25 moved c0 twice as far, so the shift does not follow XMo's size alone and
+   we have not traced it further. None of these copies was run through the mismatch seeds, so
+   none shows that OSC1 still runs under mismatch.
 
 Switch box and CREF
 -------------------

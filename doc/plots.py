@@ -1,4 +1,4 @@
-"""Draw the datasheet figures from the last schematic runs of their benches.
+"""Draw the datasheet figures from the last runs of their benches, on the extracted blocks.
 
 Generated files: doc/period_tt.png and doc/startup_tt.png. Run the benches first:
     signoff sim benches/characterise.toml osc_period --corner tt
@@ -6,6 +6,7 @@ Generated files: doc/period_tt.png and doc/startup_tt.png. Run the benches first
 """
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -24,6 +25,18 @@ LOADS_PF = (1, 4, 8, 20, 30)
 
 class PlotError(RuntimeError):
     pass
+
+
+def commit():
+    """The checkout's commit, marked when files differ from it, for the figures' titles."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise PlotError(f"cannot read the commit: {error}") from error
+    return head + (" with changes" if dirty else "")
 
 
 def periods_from_log(path):
@@ -64,7 +77,7 @@ def period_plot(target):
     lower.set_xlabel("load through 200 ohm (pF)")
     lower.set_ylabel("off the line (ns)")
     lower.grid(True, alpha=0.3)
-    figure.suptitle("Period against load, schematic, tt (osc_period bench)")
+    figure.suptitle(f"Period against load, extracted, tt (osc_period bench, {commit()})", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     plt.close(figure)
@@ -90,7 +103,7 @@ def startup_plot(target):
     lower.axvline(1e6 * start, color="k", ls=":", lw=0.8)
     lower.set_xlabel("time (us); dotted: supply passes 1.4 V")
     lower.set_ylabel("bias unit (uA)")
-    figure.suptitle("Start-up on a 1 ms ramp, 20 pF, schematic, tt (startup bench)")
+    figure.suptitle(f"Start-up on a 1 ms ramp, 20 pF, extracted, tt (startup bench, {commit()})", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     plt.close(figure)
