@@ -17,6 +17,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hanoc import measure  # noqa: E402
 BUILD = ROOT / "build" / "signoff"
 PERIOD_LOG = BUILD / "characterise.sim.osc_period" / "spec" / "osc_period" / "tt" / "run.log"
 STARTUP_DIR = BUILD / "hanoc.sim.startup" / "spec" / "startup" / "tt"
@@ -98,11 +101,16 @@ def startup_plot(target):
     upper.axvline(1e6 * start, color="k", ls=":", lw=0.8)
     upper.set_ylabel("V")
     upper.legend(loc="lower right", fontsize=8)
+    # the probe also carries the bond wire's ringing at every edge, so the bench judges its 1 us mean
     keep = (time_bias > start - 40e-6) & (time_bias < start + 120e-6)
-    lower.plot(1e6 * time_bias[keep], 1e6 * bias[keep])
+    mean_time, mean_bias = measure.boxcar_mean(time_bias, bias, 1e-6)
+    keep_mean = (mean_time > start - 40e-6) & (mean_time < start + 120e-6)
+    lower.plot(1e6 * time_bias[keep], 1e6 * bias[keep], lw=0.4, color="0.7", label="probe unit")
+    lower.plot(1e6 * mean_time[keep_mean], 1e6 * mean_bias[keep_mean], label="mean over 1 us")
     lower.axvline(1e6 * start, color="k", ls=":", lw=0.8)
     lower.set_xlabel("time (us); dotted: supply passes 1.4 V")
     lower.set_ylabel("bias unit (uA)")
+    lower.legend(loc="lower right", fontsize=8)
     figure.suptitle(f"Start-up on a 1 ms ramp, 20 pF, extracted, tt (startup bench, {commit()})", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
