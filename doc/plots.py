@@ -31,12 +31,12 @@ class PlotError(RuntimeError):
 
 
 def commit():
-    """The checkout's commit, marked when files differ from it, for the figures' titles."""
+    """The checkout's commit, marked when files other than the figures differ from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                ":!doc/*.png"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise PlotError(f"cannot read the commit: {error}") from error
     return head + (" with changes" if dirty else "")
