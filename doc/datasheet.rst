@@ -264,3 +264,17 @@ Figures
 The drawn core, rendered from build/gds/hanoc_core.gds by ``make layout-plot`` (layout/plot.py): the
 two oscillators mirrored about the switch box, the common-centroid charging sources between them
 and CREF below.
+
+.. image:: period_tt.png
+
+One oscillator's period against its load through 200 ohm, on the extracted oscillator at tt
+(``signoff sim benches/characterise.toml osc_period --corner tt``, drawn by ``make plots``). The
+line through 1, 4 and 8 pF meets zero load at 3.7 % of the 8 pF period, and the points leave it by
+at most 7.7 ns at 30 pF, 0.05 % of that period.
+
+.. image:: startup_tt.png
+
+Start-up on a 1 ms supply ramp from 0 V with a 20 pF sensor, on the extracted blocks at tt
+(``signoff sim signoff/hanoc.toml startup --corner tt``). Both oscillators already run when the
+supply passes 1.4 V. The grey trace is the probe unit's current on VBP, which also carries the bond
+wire's ringing at every logic edge; its 1 us mean is what the bias row judges.
