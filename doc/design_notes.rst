@@ -580,11 +580,10 @@ Crossings
 
 The sign-off corners pair the slow process with the low supply and the fast process with the high
 supply. Because the supply is unregulated, we also ran the linearity, offset, startup and
-switchbox_ron benches once each at five crossed conditions, from the schematic. The conditions are
-the corners cross_a to cross_e of a scratch configuration that includes the locked limits and copies
-the cells, these four benches and the [spice] settings of the sign-off configuration. Each figure
-comes from ``signoff sim -j 1 build/crossings.toml BENCH --corner cross_X --out
-build/cross_BENCH_cross_X``.
+switchbox_ron benches once each at five crossed conditions, on the extracted blocks of commit
+4497b9e (the circuits of run D). The conditions are the corners of benches/crossings.toml, and
+``make crossings CROSS_JOBS=3`` ran all twenty in 18 minutes. Each figure is the last line of its
+log in build/crossings.
 
 .. list-table::
    :header-rows: 1
@@ -596,44 +595,50 @@ build/cross_BENCH_cross_X``.
      - bias start-up (at most 50 us)
      - switch on-resistance (at most 2000 ohm)
    * - cross_a: ff, 1.4 V, 70 C, res and cap low
-     - 16.49 fF
-     - 3.30 %
-     - 18.4 us
+     - 6.66 fF
+     - 4.22 %
+     - 19.3 us
      - 0 us
      - 588 ohm
+
    * - cross_b: ss, 1.95 V, 0 C, res and cap high
-     - 15.22 fF
-     - 3.62 %
-     - 26.7 us
-     - 29.7 us
+     - 3.81 fF
+     - 4.15 %
+     - 26.5 us
+     - 27.5 us
      - 116 ohm
+
    * - cross_c: ff, 1.4 V, 0 C, res and cap low
-     - 18.41 fF
-     - 3.61 %
-     - 18.5 us
+     - 12.09 fF
+     - 4.32 %
+     - 21.9 us
      - 0 us
      - 538 ohm
+
    * - cross_d: ss, 1.4 V, 0 C, res and cap low
-     - 17.70 fF
-     - 4.66 %
-     - 21.4 us
+     - 19.08 fF
+     - 5.07 %, missed
+     - 18.4 us
      - 0 us
      - 1544 ohm
+
    * - cross_e: ff, 1.95 V, 70 C, res and cap high
-     - 16.27 fF
-     - 2.90 %
-     - 28.9 us
+     - 3.70 fF
+     - 3.97 %
+     - 32.2 us
      - 0 us
      - 112 ohm
 
-Every condition met every row, and both oscillators and the bias ran in every run. The INL comes
-closest to its row at cross_c (18.41 fF), and the zero-load period at cross_d (4.66 %), where the
-8 pF period is 3.39 us. The switch row is judged at the slow corner alone, and the transmission
-gates are weakest at cross_d (1544 ohm), the one crossed condition with ss devices on 1.4 V. The
-bias start-up of 29.7 us at cross_b is not a slow start. The probe unit already carries 0.384 uA at
-1.365 V, but the current keeps rising with the supply to 0.437 uA at 1.95 V, so 90 % of the final
-value is reached only at about 1.46 V. OSC1 is always the later oscillator (7.1 to 13.5 us for
-OSC2) because it carries the 20 pF sensor.
+Both oscillators and the bias ran in every run, and every row was met except the zero-load period
+at cross_d, slow devices on 1.4 V and 0 C with low resistors and capacitors: 5.07 % for OSC2 and
+5.00 % for OSC1. Low resistors raise the bias current and with it the charging current, while
+the thresholds hold, since each tap is a bias current times a res_high_po. So the comparator's
+delay is a larger share of a shorter period (3.49 us at 8 pF, against 4.72 us at slow). The linearity comes closest to its row at the same
+condition (19.08 fF). The case stays on the pending list (hanoc_cross_d_zero_period) with the
+sign-off corners' 4.97 % at slow, and the same cure serves both: less comparator delay at 1.4 V.
+The bias start-up of 27.5 us at cross_b is not a slow start. The probe unit's current keeps
+rising with the supply to its final value at 1.95 V, so 90 % of that value is reached only on
+the way up. An earlier schematic met every row at all five conditions.
 
 Locking near CREF
 -----------------

@@ -64,8 +64,10 @@ The trim's load independence (row load_residual of benches/long.toml) runs outsi
 `make load-residual`; its first six seeds read up to 0.90 % at 1 pF against 0.5 % on an earlier
 oscillator (design notes, Gain at 1 pF after a trim at 8 pF), and it has not been rerun on this one.
 The period ratio near CREF follows d down to 0.1 % at tt and slow (`make lock-run` on an earlier
-schematic, design notes, Locking near CREF), and five crossed conditions are recorded in the design
-notes (Crossings), also on an earlier schematic.
+schematic, design notes, Locking near CREF). At five crossed conditions of process, supply,
+temperature and passives (`make crossings`, extracted, design notes, Crossings) every row was met
+except the zero-load period at ss, 1.4 V, 0 C with low passives, 5.07 % against 5 %, which is on the
+pending list.
 
 ## Set-up and use
 
