@@ -82,9 +82,9 @@ make test        # Python tests, then signoff run on every configuration in sign
 
 `make convert` draws the layout and takes about 12 minutes on one core. `make test` is what CI runs
 (.ci/run). Run D took 34 minutes on 8 cores (185 minutes of processor time) in a clone whose path
-holds capitals, while three single-core supply runs shared the machine. `make test` on commit
-9a11cef, with the same circuits, took 29.5 minutes (171 minutes of processor time) in a local
-checkout. The project runs from any path: every deck that co-simulates the controller links the
+holds capitals, while three single-core supply runs shared the machine. The same run at commit
+e0acef9, with the machine to itself, took 32 minutes (187 minutes of processor time), passed its
+174 tests, ended in SIGNOFF OPEN and SIGNOFF PASS again, and gave every figure of run D unchanged. The project runs from any path: every deck that co-simulates the controller links the
 compiled controller into its run folder under a lower-case name, because ngspice lowercases the
 path it is given. CI's last lines are each configuration's SIGNOFF line and the groups that failed,
 and the pending list is printed before the runs. `make convert-cosim` runs the convert bench with
