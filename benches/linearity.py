@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hanoc import linearity, measure, spice  # noqa: E402
+from hanoc import linearity, measure, spice, topbench  # noqa: E402
 
 LOADS_PF = (1, 5, 9, 13, 17, 21, 25, 30)
 RUN_S = 3e-6
@@ -27,12 +27,7 @@ def deck(header, netlist, load_pf, index):
 .include {header}
 .include {netlist}
 
-* supply through a bond-wire impedance
-Vsupply battery 0 {{vdd}}
-Rboard battery board 1
-Cboard board 0 1u
-Lbond board bond 1n
-Rbond bond vdd 0.5
+{topbench.SUPPLY}
 
 * bias and core, SWAP low, TRIM and CTRIM at code 16
 Xbias vdd 0 en vbp vbn hanoc_bias

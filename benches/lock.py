@@ -89,12 +89,7 @@ echo "settle2 = $&settle2"
 .include {netlist}
 .csparam vddc={{vdd}}
 
-* supply through a bond-wire impedance
-Vsupply battery 0 {{vdd}}
-Rboard battery board 1
-Cboard board 0 1u
-Lbond board bond 1n
-Rbond bond vdd 0.5
+{topbench.SUPPLY}
 
 * bias shared by both oscillators, SWAP low, TRIM at code 16
 Xbias vdd 0 en vbp vbn hanoc_bias

@@ -13,6 +13,13 @@ RESET_RELEASE_S = 5e-6
 # and stays high over two rising edges.
 START_S = RESET_RELEASE_S + 4 / CLOCK_HZ
 START_HIGH_S = 2 / CLOCK_HZ
+# Battery, board decoupling and bond wire in front of the supply pin, for every deck written here
+SUPPLY = """* supply: battery and board decoupling, then the bond wire
+Vsupply battery 0 {vdd}
+Rboard battery board 1
+Cboard board 0 1u
+Lbond board bond 1n
+Rbond bond vdd 0.5"""
 
 
 @dataclass(frozen=True)
@@ -54,12 +61,7 @@ def deck(title, load, *, folder, test, m_sel, trim, ctrim, stop_s, save_supply=T
 {controller}
 .csparam vddc={{vdd}}
 
-* supply: battery and board decoupling, then the bond wire
-Vsupply battery 0 {{vdd}}
-Rboard battery board 1
-Cboard board 0 1u
-Lbond board bond 1n
-Rbond bond vdd 0.5
+{SUPPLY}
 Vmeter vdd vdd_ip 0
 
 XDUT vdd_ip 0 cx en clk rst_n start test m_sel2 m_sel1 m_sel0
@@ -175,12 +177,7 @@ def periods_deck(title, load, *, trim, ctrim, cycles, period_guess_s, span_s=Non
 .csparam vddc={{vdd}}
 .param swap=0
 
-* supply: battery and board decoupling, then the bond wire
-Vsupply battery 0 {{vdd}}
-Rboard battery board 1
-Cboard board 0 1u
-Lbond board bond 1n
-Rbond bond vdd 0.5
+{SUPPLY}
 
 Xbias vdd 0 en vbp vbn hanoc_bias
 Xcore vdd 0 vbp vbn cx run swapn {bits("trim", 5)} {bits("ctrim", 5)} osc1 osc2 hanoc_core
