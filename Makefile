@@ -102,6 +102,19 @@ LOAD_RESIDUAL_JOBS ?= 4
 load-residual: setup rtl layout
 	signoff sim benches/long.toml trim_load --corner tt --samples 20 -j $(LOAD_RESIDUAL_JOBS) --out build/signoff/load_residual
 
+# The residual that the typical codes leave at slow and fast: the trim bench on 20 seeds at tt
+# records each seed's codes in build/trim_codes, then the same seeds run at slow and fast with those
+# codes. About 10 minutes of six cores at each corner.
+RESIDUAL_JOBS ?= 6
+.PHONY: residual-corners
+residual-corners: setup rtl layout
+	rm -rf build/trim_codes
+	signoff sim benches/long.toml trim_record --corner tt --samples 20 -j $(RESIDUAL_JOBS) --out build/signoff/trim_record
+	@for corner in slow fast; do \
+	    signoff sim benches/long.toml trim_tt_codes --corner $$corner --samples 20 -j $(RESIDUAL_JOBS) \
+	        --out build/signoff/trim_tt_codes_$$corner || exit 1; \
+	done
+
 # The tester procedure's TRIM table, measured at tt (writes hanoc/trim_gain_tt.json)
 trim-table: setup layout
 	$(PY) -m hanoc.trim_table

@@ -6,14 +6,14 @@
 * The source carries twice the sink current and never switches off. QB steers it to NODE while
 * charging and Q dumps it to VSS while the always-on sink discharges NODE, so the bias lines see
 * no current step at the edges.
-XMc PC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=69.6 l=6 ad=20.184 as=20.184 pd=139.78 ps=139.78 $ 5.8 bias units, sets three 20 pF periods at the slow corner under 50 us
+XMc PC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=67.2 l=6 ad=19.488 as=19.488 pd=135.02 ps=135.02 $ 5.6 bias units; with bit 4 as much as 5.8 units, three 20 pF periods at the slow corner under 50 us
 XMcc PD VSS PC VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, long enough to hold PC while PD swings
 XMsc PD QB NODE VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ passes 3 uA at VH with 1.4 V on the gate
 XMsd PD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, PD may sit at VSS
 
 * trim gate
 XMtd VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same W as bit 3, sets VBT for about 8 LSB
-XMtn VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=16 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ about 60 nA, scaled with the source, long so that its mismatch stays near 1 %
+XMtn VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.6 l=16 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ about 125 nA: a step near 0.4 % of g, so that the bank spans 3.8 sigma of the gain mismatch each side; long for matching
 
 * trim bits
 * Each bit is one device of its own, sized from simulation because narrow PMOS here carry far more
@@ -22,7 +22,7 @@ XMb0 TD0 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps
 XMb1 TD1 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 LSB
 XMb2 TD2 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=5.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 LSB
 XMb3 TD3 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 LSB
-XMb4 TD4 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 LSB
+XMb4 TD4 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 LSB; at L 4 the step from code 15 to 16 was 2.4 LSB
 XMs0 TD0 TRIM0 PD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XMs1 TD1 TRIM1 PD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XMs2 TD2 TRIM2 PD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static

@@ -450,6 +450,53 @@ Supply shift on the drawn core
    we have not traced it further. None of these copies was run through the mismatch seeds, so
    none shows that OSC1 still runs under mismatch.
 
+TRIM's reach
+   The bank of run D reached -4.32 % of g at code 0 and +3.34 % at code 31 (hanoc/trim_gain_tt.json
+   as then measured), and its step from code 15 to 16 was 0.59 %, 2.4 of the lower bits' steps,
+   because bit 4 carried more than twice bit 3. Run D's 20 seeds read g before the trim with a
+   sigma of 1.35 % (-2.01 to +2.94 %), so the short side held 2.5 sigma against the 3.8 asked, and
+   the worst residual, 0.413 % at seed 1, sat on that carry: code 15 left -0.18 % and code 16
+   +0.41 %.
+
+   The gate diode's sink XMtn went from W 6.4 to W 11.6, which scales every bit by 1.8, and bit 4
+   from L 4 to L 4.35, which brings the carry step to 0.39 %. Bit 4 at code 16 then carries about
+   90 nA more, so the main source XMc went from W 69.6 to W 67.2 to keep the charging current at
+   code 16 (2.966 uA against 2.964 uA before, at tt, from a scratch operating-point deck of the
+   bias, the source and the bank, not kept). With XMtn alone at W 10.6 and XMc unchanged, the
+   core's zero-load period at slow read 5.002 % (``signoff run signoff/hanoc_core.toml``), because
+   the faster ramp leaves the comparator's delay a larger share of the period. With XMc at W 67.2
+   it reads 4.983 % and the core signs off.
+
+   The new table (``make trim-table``) runs from -7.58 % at code 0 to +5.99 % at code 31, in steps
+   of 0.31 to 0.60 %. It trims any g from -5.65 to +8.2 % before the trim. The reach is not
+   centred on code 16: the bank adds to the charging current only, so g follows 2 (1 + x) / (2 + x)
+   of the bank's share x, which is concave, and the sixteen codes below 16 move g further than the
+   fifteen above. A centred bank would need both oscillators' fixed code near 14.
+
+   The 20 seeds at tt on this circuit (``make residual-corners``, its tt run) read g before the
+   trim with a sigma of 0.73 % from periods (-1.35 to +0.91 %), chose TRIM codes 14 to 19 and
+   CTRIM 14 or 15, and left residuals of 0.004 to 0.319 %. The seeds do not carry their mismatch
+   across a netlist change: seed 18 read +2.94 % in run D and +0.61 % here, and seed 16 -2.01 and
+   +0.89 %, although only three devices changed. Against run D's sigma of 1.35 % the bank holds
+   4.1 sigma on its short side and 6.1 on the other; against this run's 0.73 %, 7.7 and 11. The
+   codes chosen lie at least 12 codes inside each end.
+
+   The convert bench chose CTRIM 5 at slow (CREF at code 0 read 7.377 pF) and 25 at fast
+   (5.765 pF), both at least two codes inside the range, and counted 78 and 79 at 20 pF
+   (``signoff sim signoff/hanoc.toml convert --corner slow``, and ``fast``).
+
+Typical codes at slow and fast
+   ``make residual-corners`` then ran the same 20 seeds at slow and at fast with the TRIM code that
+   each chose at tt (benches/trim.py --codes) and read the gain mismatch from periods at 8 pF:
+   0.13 to 2.79 % at slow (sigma 0.76 %) and 0.015 to 2.79 % at fast (sigma 0.62 %). The first
+   three seeds through the whole procedure at slow (``signoff sim signoff/hanoc.toml trim --corner
+   slow --samples 3``) read g before the trim as -1.22, +0.87 and +2.79 %, against -1.01, +0.35 and
+   +0.91 % at tt. Seed 1 reads nearly the same at both corners, which suggests that a seed keeps
+   its mismatch across corners; we have not checked that in signoff's sampling. If it does, the two
+   oscillators' gains part by up to about 2 % between tt and slow on some dies. The comparator's
+   delay is a larger share of the period at slow and at 1.4 V, so its mismatch would weigh more
+   there. The model carries 2.79 % at slow and at fast, the larger of that and the 0.5 % bound.
+
 Switch box and CREF
 -------------------
 

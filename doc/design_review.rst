@@ -368,12 +368,12 @@ detectors, and the entries after it).
    * - 21
      - TRIM reaches -4.36 to +5.84 % of g against a sigma of 1.38 %, 3.16 sigma on the short side.
      - medium
-     - Not fixed. The table measured on the drawn oscillator (hanoc/trim_gain_tt.json) reaches
-       -4.32 % of g at code 0 and +3.34 % at code 31. In run D the trim bench's 20 seeds read g
-       before the trim with 1.35 % rms (-2.01 to +2.94 %), so the short side holds 2.5 sigma,
-       against the 3.8 asked. The 0.73 % rms that the osc_mismatch bench read on an earlier
-       schematic does not hold for the final comparator. The bank has not been resized, and the
-       table was measured before OB's pull-down was widened.
+     - Every bit now carries 1.8 times its current (XMtn W 11.6) and bit 4 is L 4.35, so the
+       carry step is one step. The table (hanoc/trim_gain_tt.json) trims g from -5.65 to +8.2 %,
+       4.1 sigma on the short side against run D's 1.35 % and 7.7 sigma against the 0.73 % of the
+       20 seeds on this circuit, whose codes (14 to 19) lie at least 12 codes inside each end. The
+       reach is not centred on code 16, because the bank trims the charging half only. CTRIM chose
+       code 5 at slow and 25 at fast (design notes, TRIM's reach).
      - ``trim`` bench, 20 seeds (row residual_mismatch), and hanoc/trim_gain_tt.json
    * - 22
      - The tester takes a CREF step of CREF(0)/64, 3.6 % too large, which cost a 1 % gain error at tt.
