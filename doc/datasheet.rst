@@ -60,6 +60,12 @@ made by ``make trim-table``). When the load is the 8 pF standard in series with 
 CTRIM from nA/nB. A second pass at the chosen codes (``--second-pass``) may step TRIM by one. It
 refuses any pair whose smaller count is below 150, a count at its limit and codes out of range.
 
+TRIM trims any gain mismatch g from -5.65 to +8.2 % before the trim, in steps of 0.31 to 0.60 %
+(the table made by ``make trim-table`` at commit a4ef994, extracted oscillator at tt). Twenty
+mismatch seeds at tt read g with a sigma of 0.73 % before the trim and chose codes 14 to 19
+(``make residual-corners``, extracted). CTRIM chose code 5 at slow and 25 at fast (convert bench,
+extracted).
+
 At production test, the trim runs with the 8 pF standard at M = 256 and CTRIM = 0, so the two
 oscillators run at clearly different frequencies during the trim. At tt this reads nA = 315 and nB = 208
 (schematic, co-simulated controller, ``make convert-cosim`` at commit b3096ca), and the procedure
@@ -247,8 +253,15 @@ which the comparator's trip delay moves with the supply; the pull-down of OB tha
 running under mismatch made that move larger (design notes, Supply shift on the drawn core).
 
 The trim sets the gain at 8 pF. At 1 pF the zero-load offset is a fifth of the period, and the two
-oscillators' comparator delays differ, so the gain there differed by up to 0.9 % after the trim on
-an earlier oscillator (``make load-residual``, six seeds). It has not been rerun on this one.
+oscillators' comparator delays differ, so the gain there differs by up to 0.88 % after the trim
+(``make load-residual`` at commit a4ef994, 20 seeds, extracted; six seeds above the 0.5 % of the
+project row load_residual, which is on the pending list). At 30 pF it differs by at most 0.31 %.
+
+With the codes that each seed chose at tt, the gain mismatch at 8 pF reads up to 2.79 % at slow and
+at fast (``make residual-corners``, extracted), against at most 0.32 % at tt. Those corners move
+process, supply and temperature together, so this is not a figure for one die across the supply
+and temperature range alone, which has not been run. The field rerun of the test mode at M = 1024 is
+meant to follow the conditions of the moment; it is not shown yet (pending list).
 
 A leaky sensor steals charging current. A 100 Mohm leak costs about 0.5 % of gain at 1 uA, and this
 is not trimmed.

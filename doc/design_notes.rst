@@ -223,6 +223,15 @@ Gain at 1 pF after a trim at 8 pF
    tails and OB's load) brought the spread from 1.17 to 0.79 % rms on the first ten seeds, still above the
    row, and quadrupled the gate capacitance on VBPC, so it was not kept. The row stays open.
 
+   Those figures came from an earlier oscillator. The final one, with the TRIM bank of TRIM's
+   reach, ran the whole row (``make load-residual`` at commit a4ef994 with the CTRIM table of
+   dc973c7, 20 seeds at tt, 50 minutes of six cores): after the trim at 8 pF the gain at 1 pF
+   differs by 0.07 to 0.88 % (sigma 0.24 %), six seeds above 0.5 %, the worst seed 12, and at
+   30 pF by at most 0.31 %. Since 30 pF holds and 1 pF does not, the two oscillators still differ
+   by a zero-load offset: 0.88 % at 1 pF is about 28 fF between their c0. The comparator's delay
+   is most of c0, and each oscillator has its own VBPC copy and tails, whose currents set that
+   delay. The row stays open with one recorded attempt.
+
 Linearity on the drawn core
    The drawn core reads 32.9, 40.4 and 35.9 fF rms at tt, slow and fast (linearity bench on the
    extracted bias, core and switch box), where the schematic of the same circuit reads about half.
@@ -449,6 +458,31 @@ Supply shift on the drawn core
    did best, but 2/0.25 moved c0 twice as far, so the shift does not follow XMo's size alone and
    we have not traced it further. None of these copies was run through the mismatch seeds, so
    none shows that OSC1 still runs under mismatch.
+
+Where the supply shift comes from
+   Scratch decks on the schematic (not kept) traced the move of c0. One oscillator with the bias,
+   150 fF on NODE and the sensor through 200 ohm, periods at 1 and 8 pF at tt, Gear steps of
+   10 ns: c0 reads 308.9 fF at 1.4 V and 282.8 fF at 1.95 V, a move of -26.1 fF, half of the
+   extracted core's 52 fF. An operating point with NODE held at 0.3 V shows why: the bias current
+   rises by 10.9 % from 1.4 to 1.95 V, and the comparator's first-stage tail by 16.9 % (19.0 % at
+   ss). The thresholds and the ramp current follow the bias together, so the gain does not move,
+   but the comparator's delay falls as its currents rise, and c0 is that delay times the ramp
+   current over the swing.
+
+   The bias moves because XMn2's drain is VBP, one PMOS gate voltage below VDD, while XMn1's is
+   its own gate: its drain-source voltage runs from 0.26 to 0.8 V across the supply range, and
+   its drain-induced barrier lowering shifts the pair's difference of gate voltages, which is only
+   n VT ln 4, about 45 mV. An NMOS cascode on XMn2 with an ideal gate voltage cut the bias's rise
+   to 3.6 %, but VBP sits at 0.31 V at 1.4 V and tt and at 0.24 V at ss and 0 C, which leaves a
+   cascode no room. K = 8 with the pair at L 4 gives 5.8 %, and the comparator's tail then
+   still rises by 11.3 %, because each mirror on the way (XMp3 into VBN, XMcn into VBPC, XMt into
+   T) has its drain at a node that follows VDD. With the VBPC copy replaced by an ideal current
+   source, so that every comparator current is fixed but for its own drain, c0 still moves by
+   -18.3 fF on the schematic. The rest comes from the tails' own drains, the logic, whose delay
+   falls with the supply, and the steering switch XMsc, whose gate swings by VDD on NODE at both
+   crossings. No single device holds the shift: the bias, the comparator's mirrors and its output
+   stage would all need to hold their currents across the supply. That is not done here, and the
+   row stays open.
 
 TRIM's reach
    The bank of run D reached -4.32 % of g at code 0 and +3.34 % at code 31 (hanoc/trim_gain_tt.json

@@ -61,8 +61,10 @@ supply shift is not met: the reading follows the zero-load offset, which the com
 delay moves with the supply (design notes, Supply shift on the drawn core).
 
 The trim's load independence (row load_residual of benches/long.toml) runs outside CI as
-`make load-residual`; its first six seeds read up to 0.90 % at 1 pF against 0.5 % on an earlier
-oscillator (design notes, Gain at 1 pF after a trim at 8 pF), and it has not been rerun on this one.
+`make load-residual`: on this oscillator 6 of its 20 seeds read above 0.5 % at 1 pF, up to 0.88 %,
+while 30 pF reads at most 0.31 % (commit a4ef994, extracted; design notes, Gain at 1 pF after a trim
+at 8 pF). The same seeds with their typical codes read up to 2.79 % at slow and at fast (`make
+residual-corners`, extracted), the residual that the model will carry.
 The period ratio near CREF follows d down to 0.1 % at tt and slow (`make lock-run` on an earlier
 schematic, design notes, Locking near CREF). At five crossed conditions of process, supply,
 temperature and passives (`make crossings`, extracted, design notes, Crossings) every row was met
@@ -96,8 +98,8 @@ failed is on the pending list, which is the state of this release.
 
 Other targets: `make layout` writes the drawn blocks to build/gds (layout/README.md), `make trim-table`
 and `make cref-table` measure the TRIM and CTRIM tables and c0 that the tester procedure uses
-(hanoc/trim_gain_tt.json, hanoc/cref_tt.json), `make lock-run` and `make load-residual` are the long
-runs above, `make crossings` runs the offset, startup, switchbox_ron and linearity benches at the
+(hanoc/trim_gain_tt.json, hanoc/cref_tt.json), `make lock-run`, `make load-residual` and `make
+residual-corners` are the long runs above, `make crossings` runs the offset, startup, switchbox_ron and linearity benches at the
 five crossed conditions of benches/crossings.toml, and `make layout-plot` draws
 doc/hanoc_core_layout.png.
 
