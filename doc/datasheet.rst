@@ -263,6 +263,10 @@ process, supply and temperature together, so this is not a figure for one die ac
 and temperature range alone, which has not been run. The field rerun of the test mode at M = 1024 is
 meant to follow the conditions of the moment; it is not shown yet (pending list).
 
+Near CREF the two oscillators pull each other: on the drawn core they lock when Cx lies within about
+0.03 % of CREF's effective value, about 2.5 fF at 8 pF, and a sensor there reads CREF (lock bench at
+tt and slow, extracted, commit 4661704; on the pending list).
+
 A leaky sensor steals charging current. A 100 Mohm leak costs about 0.5 % of gain at 1 uA, and this
 is not trimmed.
 

@@ -230,7 +230,47 @@ Gain at 1 pF after a trim at 8 pF
    30 pF by at most 0.31 %. Since 30 pF holds and 1 pF does not, the two oscillators still differ
    by a zero-load offset: 0.88 % at 1 pF is about 28 fF between their c0. The comparator's delay
    is most of c0, and each oscillator has its own VBPC copy and tails, whose currents set that
-   delay. The row stays open with one recorded attempt.
+   delay.
+
+   Five more attempts ran on the schematic, as a scratch bench (not kept) that runs both
+   oscillators on one bias, each with 80 fF and the load through 200 ohm, at 1 pF and at 8 pF,
+   and prints dg, the change of T1/T2 from 8 to 1 pF, over 20 seeds at tt (``signoff sim CONFIG
+   g1g8 --corner tt --schematic --samples 20``). The load residual after a trim at 8 pF is about
+   half of dg.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - circuit
+        - dg, sigma
+        - dg, range
+      * - final oscillator
+        - 0.44 %
+        - -0.77 to +0.93 %
+      * - one VBPC copy for both oscillators (1.15 pF on it)
+        - 0.29 %
+        - -0.51 to +0.45 %
+      * - four times the area on the VBPC copy, both tails and OB's pull-ups
+        - 0.38 %
+        - -0.96 to +0.50 %
+      * - both of the above
+        - 0.31 %
+        - -0.49 to +0.61 %
+      * - one VBPC copy, and four times the area on both stages' loads
+        - 0.43 %
+        - -1.08 to +0.59 %
+      * - one VBPC copy, and four times the area on both input pairs
+        - 1.10 %
+        - -2.07 to +1.85 %
+
+   Each oscillator's own VBPC copy is the largest single part: one copy for both cut the spread
+   by a third. Larger loads or input pairs slow the comparator, and the longer delay differs more
+   between the two. On the final oscillator the extracted core's worst residual (0.88 %) is 1.9
+   times the schematic's worst half-dg (0.46 %); at that ratio one shared copy would read about
+   0.48 % at worst, too close to the row's 0.5 % to call. It also ties the two comparators to one
+   line, which adds a path between the oscillators (Locking on the drawn core). It has not been
+   drawn. The row stays open with six recorded attempts: the five above, and the first, on an
+   earlier oscillator.
 
 Linearity on the drawn core
    The drawn core reads 32.9, 40.4 and 35.9 fF rms at tt, slow and fast (linearity bench on the
@@ -656,6 +696,14 @@ Planted switch slip that no bench could see
    1544 ohm without it (``signoff sim signoff/hanoc.toml switchbox_ron --corner slow`` on a copy with
    the patch applied and the layout rebuilt).
 
+Lock bench without CREF on the drawn core
+   The lock bench measures CREF alone before it sets Cx, with a deck that places hanoc_cref. Once
+   signoff simulated the extracted core, which is one flat cell, no netlist held hanoc_cref, and
+   the first deck stopped at both corners with "unknown subckt" (``signoff sim benches/long.toml
+   lock`` at commit 72a01fc). benches/long.toml now lists CREF's own drawn cell for the lock bench,
+   so the bench measures the extracted CREF without the core's wiring to the switch box; the line
+   through the four offsets takes up that fixed difference.
+
 Crossings
 ---------
 
@@ -803,3 +851,44 @@ gives the first over the second, minus 1.
 Every early mean is shorter, so both periods still lengthen slightly after the fourth edge, by at
 most 15 ppm at tt and 30 ppm at slow. That is under a hundredth of a count at M = 256 and far below
 the 0.5 % mismatch row, so the oscillators have settled for the test mode's purpose.
+
+Locking on the drawn core
+   We ran the bench again on the final circuit, extracted (commit 4661704, the bench as it stands,
+   ``HANOC_LOCK_CTRIM=15 HANOC_LOCK_PERIODS=250 HANOC_LOCK_JOBS=4 signoff sim benches/long.toml lock
+   --corner tt`` and the same with ``--corner slow``, side by side, 30 minutes of eight cores).
+   CTRIM 15 is the code that the convert bench chooses at tt; the extracted CREF alone reads
+   8.010 pF at tt and 9.054 pF at slow.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - d
+        - T1/T2 at tt
+        - T1/T2 at slow
+      * - 0.1 %
+        - 0.9999968
+        - 1.0000017
+      * - 0.25 %
+        - 1.0007382
+        - 1.0016052
+      * - 0.5 %
+        - 1.0037006
+        - 1.0041531
+      * - 1 %
+        - 1.0084968
+        - 1.0089059
+
+   At d = 0.1 % the two oscillators run at one frequency at both corners: they lock. The four
+   points also carry a fixed difference between the two oscillators with these loads (CX is a
+   plain capacitor at the core's pin, CREF is measured alone), so the detuning that the
+   oscillators see is d plus an offset. The line through the 0.5 and 1 % points, the least pulled,
+   has an offset of -0.110 % and a slope of 0.959 at tt, and -0.060 % and 0.951 at slow. On that
+   line the 0.1 % point is a detuning of -0.014 % at tt and +0.035 % at slow, where the
+   oscillators lock, and the 0.25 % point one of 0.130 % at tt and 0.178 % at slow, where the
+   ratio moves by 0.57 and 0.90 of it. The schematic of dc67e63 had an offset of +0.124 %, so its
+   smallest detuning was about 0.22 %, and it never came as close. A sensor within about 0.03 % of
+   CREF's effective value (about 2.5 fF at 8 pF, well under a tenth of a count at M = 256) reads
+   CREF, and one within about 0.15 % is pulled towards it. 250 periods are less than one beat at a
+   detuning of 0.13 % (770 periods), so this run does not tell slow pulling from a start that has
+   not settled there; a run of at least one beat would. The coupling path has not been traced.
+   The case is on the pending list (hanoc_lock_near_cref).

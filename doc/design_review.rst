@@ -324,8 +324,9 @@ detectors, and the entries after it).
      - Each oscillator has its own ladder, its own VBN copy for the sink and its own VBP copy for
        the comparator, so the shared lines carry DC. The charging source is steered and never
        switches off.
-     - ``lock`` bench (``make lock-run``, design notes, Locking near CREF): the period ratio follows
-       d down to 0.1 % at tt and slow
+     - ``lock`` bench (``make lock-run``): on the schematic the period ratio followed d down to
+       0.1 % at tt and slow (design notes, Locking near CREF); on the drawn core the oscillators lock
+       within about 0.03 % of CREF (design notes, Locking on the drawn core, pending list)
    * - 16
      - The mean period over the first ten periods differs from that over 250 by 0.5 %, so the window
        arithmetic and the counter see different oscillators.

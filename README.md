@@ -65,8 +65,10 @@ The trim's load independence (row load_residual of benches/long.toml) runs outsi
 while 30 pF reads at most 0.31 % (commit a4ef994, extracted; design notes, Gain at 1 pF after a trim
 at 8 pF). The same seeds with their typical codes read up to 2.79 % at slow and at fast (`make
 residual-corners`, extracted), the residual that the model will carry.
-The period ratio near CREF follows d down to 0.1 % at tt and slow (`make lock-run` on an earlier
-schematic, design notes, Locking near CREF). At five crossed conditions of process, supply,
+Near CREF the drawn core's two oscillators lock when Cx lies within about 0.03 % of CREF's effective
+value (about 2.5 fF at 8 pF) and are pulled within about 0.15 % (`make lock-run` settings at tt and
+slow on commit 4661704, extracted; design notes, Locking on the drawn core); the case is on the
+pending list. At five crossed conditions of process, supply,
 temperature and passives (`make crossings`, extracted, design notes, Crossings) every row was met
 except the zero-load period at ss, 1.4 V, 0 C with low passives, 5.07 % against 5 %, which is on the
 pending list.
