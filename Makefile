@@ -69,9 +69,9 @@ convert: setup rtl layout
 convert-cosim: setup rtl layout
 	signoff sim benches/long.toml convert_cosim --corner tt
 
-# Period ratio with Cx 0.1 to 1 % above CREF over 250 periods, at tt then slow: about an hour of
-# four cores at each corner. LOCK_PERIODS=20 gives a short check of the bench.
-LOCK_CTRIM ?= 16
+# Period ratio with Cx 0.1 to 1 % above CREF over 250 periods, at tt then slow: about 30 minutes
+# of four cores at each corner on the extracted core. LOCK_PERIODS=20 gives a short check of the bench.
+LOCK_CTRIM ?= 15
 LOCK_PERIODS ?= 250
 LOCK_JOBS ?= 4
 .PHONY: lock-run

@@ -120,8 +120,8 @@ Pins
 Characteristics
 ---------------
 
-Each figure is from the extracted blocks, in run D: ``make test`` through .ci/run on a fresh clone
-at commit 749de90 (README, Results). Corners: tt is tt, 1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high
+Each figure is from the extracted blocks, in run E: ``make test`` through .ci/run on a fresh clone
+at commit b1992f3 (README, Results). Corners: tt is tt, 1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high
 resistors and capacitors; fast is ff, 1.95 V, 70 C with low resistors and capacitors.
 
 .. list-table::
@@ -141,27 +141,27 @@ resistors and capacitors; fast is ff, 1.95 V, 70 C with low resistors and capaci
      - 75 to 85
      - 78
      - 78
-     - 79
+     - 78
    * - zero_cap_period: zero-load period over T(8 pF)
      - at most 5 %
-     - 4.11
-     - 4.97
-     - 3.97
+     - 4.13
+     - 4.98
+     - 3.98
    * - zero_cap_period (core alone): the same, core configuration
      - at most 5 %
-     - 4.11
-     - 4.97
-     - 3.97
+     - 4.13
+     - 4.98
+     - 3.98
    * - residual_mismatch: worst of 20 seeds after trim
      - at most 0.5 %
-     - 0.413
+     - 0.320
      -
      -
    * - oscillator_startup: later oscillator after 1.4 V
      - at most 50 us
-     - 26.8
-     - 28.5
-     - 20.4
+     - 24.8
+     - 26.4
+     - 19.8
    * - bias_startup: bias current to 90 % after 1.4 V
      - at most 50 us
      - 0
@@ -169,7 +169,7 @@ resistors and capacitors; fast is ff, 1.95 V, 70 C with low resistors and capaci
      - 0
    * - power: converting 30 pF, analog part
      - at most 50 uW
-     - 46.7
+     - 47.0
      -
      -
    * - switchbox_ron: project row, 0 to 0.55 V
@@ -184,24 +184,24 @@ resistors and capacitors; fast is ff, 1.95 V, 70 C with low resistors and capaci
      -
    * - linearity_inl: project row, rms after the best line
      - at most 20 fF
-     - 2.29
-     - 19.3
-     - 4.07
+     - 2.28
+     - 19.0
+     - 3.98
    * - supply_reading_shift: project row, 1.4 against 1.95 V
      - at most 50 fF
-     - 78.7, not met (pending)
+     - 78.8, not met (pending)
      -
      -
    * - open_sensor_count: project row, swapped count over 12 M
      - at least 1.5
-     - 2.37
-     - 2.37
+     - 2.36
+     - 2.36
      - 2.21
    * - open_sensor_latch: project row, Q and QB both low
      - at most 1 ns
      - 0.159
      - 0.478
-     - 0.133
+     - 0.127
 
 Blocks
 ------
@@ -223,7 +223,7 @@ Blocks
        taps of the oscillator's own PTAT resistor ladder, each held by 2 pF; no kick; the switch
        phases Q and QB come
        from cross-coupled NAND gates, break-before-make; TRIM on the source,
-       about 0.3 % a code; RUN low clamps NODE to VSS
+       about 0.4 % a code; RUN low clamps NODE to VSS
    * - switch box
      - cells/hanoc_switchbox.spice
      - four transmission gates, break-before-make, 1.5 kohm worst at the slow corner over 0 to 0.55 V
@@ -242,13 +242,13 @@ Blocks
 Known limits of this release
 ----------------------------
 
-The analog power at tt is 46.7 uW, within the specification's 50 uW but far above the 30 uW we aim
+The analog power at tt is 47.0 uW, within the specification's 50 uW but far above the 30 uW we aim
 at, because the comparator's first-stage tail and OB's pull-ups were made stronger to hold the
 zero-load period at slow on the drawn core. The controller's power comes on top.
 
-The zero-load period at slow (4.97 % against 5), the linearity at slow (19.3 fF against 20) and the
-residual mismatch (0.413 % against 0.5) meet their rows with little margin, and the supply shift at
-tt (78.7 fF against 50) does not meet its row (run D). The reading follows the zero-load offset,
+The zero-load period at slow (4.98 % against 5) and the linearity at slow (19.0 fF against 20) meet
+their rows with little margin; the residual mismatch reads 0.320 % at worst (seed 13) against 0.5.
+The supply shift at tt (78.8 fF against 50) does not meet its row (run E). The reading follows the zero-load offset,
 which the comparator's trip delay moves with the supply; the pull-down of OB that keeps OSC1
 running under mismatch made that move larger (design notes, Supply shift on the drawn core).
 

@@ -29,9 +29,9 @@ and a Python tester procedure turns its two counts into the TRIM and CTRIM codes
 ## Results
 
 signoff simulates every bench on the drawn and extracted blocks (bias, core and switch box,
-capacitance only), so the transistor figures below are extracted ones. They come from run D: the
+capacitance only), so the transistor figures below are extracted ones. They come from run E: the
 README's test command (`make test`, as CI runs it, through .ci/run with an empty HOME) on a fresh
-clone at commit 749de90, on 8 cores, which ended in SIGNOFF OPEN for signoff/hanoc.toml (every
+clone at commit b1992f3, on 8 cores, which ended in SIGNOFF OPEN for signoff/hanoc.toml (every
 failure on the pending list) and SIGNOFF PASS for signoff/hanoc_core.toml. The real-number model is
 not built yet, so there is no model column. The pending list (signoff/pending) holds every row that
 is not met or not built, and CI prints it.
@@ -39,24 +39,24 @@ is not met or not built, and CI prints it.
 | row | limit | tt | slow | fast | view |
 |---|---|---|---|---|---|
 | count_20p_typical: count at 20 pF, M = 32, after trim | 76 to 84 | 78 |  |  | extracted |
-| count_20p: the same at every corner | 75 to 85 | 78 | 78 | 79 | extracted |
-| zero_cap_period: zero-load period over T(8 pF) | at most 5 % | 4.11 | 4.97 | 3.97 | extracted |
-| zero_cap_period (core alone): the same, core configuration | at most 5 % | 4.11 | 4.97 | 3.97 | extracted |
-| residual_mismatch: worst of 20 seeds after trim | at most 0.5 % | 0.413 | | | extracted |
-| oscillator_startup: later oscillator after 1.4 V | at most 50 us | 26.8 | 28.5 | 20.4 | extracted |
+| count_20p: the same at every corner | 75 to 85 | 78 | 78 | 78 | extracted |
+| zero_cap_period: zero-load period over T(8 pF) | at most 5 % | 4.13 | 4.98 | 3.98 | extracted |
+| zero_cap_period (core alone): the same, core configuration | at most 5 % | 4.13 | 4.98 | 3.98 | extracted |
+| residual_mismatch: worst of 20 seeds after trim | at most 0.5 % | 0.320 | | | extracted |
+| oscillator_startup: later oscillator after 1.4 V | at most 50 us | 24.8 | 26.4 | 19.8 | extracted |
 | bias_startup: bias current to 90 % after 1.4 V | at most 50 us | 0 | 0 | 0 | extracted |
-| power: converting 30 pF, analog part | at most 50 uW | 46.7 |  |  | extracted |
+| power: converting 30 pF, analog part | at most 50 uW | 47.0 |  |  | extracted |
 | switchbox_ron: project row, 0 to 0.55 V | at most 2000 ohm |  | 1544 |  | extracted |
 | testmode_load_agnostic: project row, M = 64 | at most 1 step | 0.210 |  |  | extracted |
-| linearity_inl: project row, rms after the best line | at most 20 fF | 2.29 | 19.3 | 4.07 | extracted |
-| supply_reading_shift: project row, 1.4 against 1.95 V | at most 50 fF | 78.7, not met (pending) |  |  | extracted |
-| open_sensor_count: project row, swapped count over 12 M | at least 1.5 | 2.37 | 2.37 | 2.21 | extracted |
-| open_sensor_latch: project row, Q and QB both low | at most 1 ns | 0.159 | 0.478 | 0.133 | extracted |
+| linearity_inl: project row, rms after the best line | at most 20 fF | 2.28 | 19.0 | 3.98 | extracted |
+| supply_reading_shift: project row, 1.4 against 1.95 V | at most 50 fF | 78.8, not met (pending) |  |  | extracted |
+| open_sensor_count: project row, swapped count over 12 M | at least 1.5 | 2.36 | 2.36 | 2.21 | extracted |
+| open_sensor_latch: project row, Q and QB both low | at most 1 ns | 0.159 | 0.478 | 0.127 | extracted |
 | enob, enob_stretch, model_agreement | 7.5 bits, 8.5 bits, 1 % | not built | | | model |
 | logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, slack at least 0 | not built | | | logic |
 
-Three rows are met with little margin: the zero-load period at slow (4.97 % against 5), the
-linearity at slow (19.3 fF against 20) and the residual mismatch (0.413 % against 0.5, seed 1). The
+Two rows are met with little margin: the zero-load period at slow (4.98 % against 5) and the
+linearity at slow (19.0 fF against 20). The residual mismatch reads 0.320 % at worst (seed 13). The
 supply shift is not met: the reading follows the zero-load offset, which the comparator's trip
 delay moves with the supply (design notes, Supply shift on the drawn core).
 
@@ -85,10 +85,9 @@ make test        # Python tests, then signoff run on every configuration in sign
 ```
 
 `make convert` draws the layout and takes about 12 minutes on one core. `make test` is what CI runs
-(.ci/run). Run D took 34 minutes on 8 cores (185 minutes of processor time) in a clone whose path
-holds capitals, while three single-core supply runs shared the machine. The same run at commit
-e0acef9, with the machine to itself, took 32 minutes (187 minutes of processor time), passed its
-174 tests, ended in SIGNOFF OPEN and SIGNOFF PASS again, and gave every figure of run D unchanged. The project runs from any path: every deck that co-simulates the controller links the
+(.ci/run). Run E took 30 minutes on 8 cores (167 minutes of processor time) in a clone whose path
+holds capitals, with the machine to itself; it passed its 186 tests and ended in SIGNOFF OPEN and
+SIGNOFF PASS. The project runs from any path: every deck that co-simulates the controller links the
 compiled controller into its run folder under a lower-case name, because ngspice lowercases the
 path it is given. CI's last lines are each configuration's SIGNOFF line and the groups that failed,
 and the pending list is printed before the runs. `make convert-cosim` runs the convert bench with
