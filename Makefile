@@ -131,3 +131,40 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# The controller through the stock ORFS flow on sky130hd, about 3 minutes of three cores
+.PHONY: flow
+flow: setup
+	signoff sim signoff/hanoc.toml flow --corner tt --out build/signoff/flow
+
+# The whole IP converting 30 pF with the controller as sky130_fd_sc_hd transistors on its own
+# supply, one ngspice run at tt. It does not run in CI: the first 60 us of the 560 us conversion
+# took more than 26 minutes of one core.
+.PHONY: power-ctrl
+power-ctrl: setup layout
+	signoff sim flow/power_ctrl.toml power_ctrl --corner tt --out build/signoff/power_ctrl
+
+# The logic bench (controller around the real-number model) and the reset test, in Icarus
+.PHONY: logic reset
+logic: setup
+	signoff sim signoff/hanoc.toml logic --corner tt --out build/signoff/logic
+
+reset: setup
+	signoff sim signoff/hanoc.toml reset --corner tt --out build/signoff/reset
+
+# The model's parameters from the transistors at one corner, then its ENOB over 1 to 30 pF at
+# M = 256, and its Tx/TREF at 20 pF against the transistors'; about 5 minutes of three cores each
+MODEL_CORNER ?= tt
+.PHONY: model agree
+model: setup rtl layout
+	signoff sim signoff/hanoc.toml model --corner $(MODEL_CORNER) --out build/signoff/model_$(MODEL_CORNER)
+
+agree: setup rtl layout
+	signoff sim signoff/hanoc.toml agree --corner $(MODEL_CORNER) --out build/signoff/agree_$(MODEL_CORNER)
+
+# The model's count and INL figure and its reading errors, from the model bench at every corner
+.PHONY: model-plots
+model-plots: setup
+	for corner in tt slow fast; do $(MAKE) model MODEL_CORNER=$$corner || exit 1; done
+	$(VENV)/bin/pip install -q -r doc/requirements.txt
+	$(PY) doc/model_plots.py

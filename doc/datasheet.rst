@@ -11,9 +11,28 @@ oscillator pair of "Capacitance-to-Digital Converter for Harvested Systems Down 
 Trimming, Reference, and Voltage Regulation" (section II), and its double-swap calibration
 (section IV).
 
+Block diagram::
+
+                 EN                        TRIM[4:0]      CTRIM[4:0]
+                 |                             |              |
+            +----v-----+  VBP, VBN   +---------v--------------v----------------------+
+            |hanoc_bias|------------>| hanoc_core                                    |
+            | beta     |             |  OSC1 (hanoc_osc) <--N1--+                     |
+            | multiplier             |                          | hanoc_switchbox     |
+            +----------+             |  OSC2 (hanoc_osc) <--N2--+  direct or swapped  |<--- CX (sensor,
+                                     |                          |                     |     1 to 30 pF)
+                                     |               CREF (hanoc_cref, 8 pF MIM, CTRIM)|
+                                     +----+----------------+---------^--------^--------+
+                                          | OSC1           | OSC2    | RUN    | SWAP
+                                     +----v----------------v---------+--------+--------+
+       CLK, RST_N, START, TEST,  --->| hanoc_ctrl (SystemVerilog)                      |---> BUSY, DONE, SWAPPED,
+       M_SEL[2:0]                    |  window counter on OSC1, up-counter on OSC2,    |     OVF, OPEN, TIMEOUT,
+                                     |  sequencer on CLK                               |     COUNT, COUNT_B
+                                     +-------------------------------------------------+
+
 Every transistor figure below is from the drawn blocks (bias, core and switch box, extracted with
-capacitance only), from the run named beside it. The real-number model, the logic bench and the
-controller's flow are not built yet (signoff/pending lists them).
+capacitance only), from the run named beside it. The ENOB figures come from the real-number model,
+whose parameters are measured on the extracted core at the same corner (Model, below).
 
 Operation
 ---------
@@ -120,8 +139,11 @@ Pins
 Characteristics
 ---------------
 
-Each figure is from the extracted blocks, in run E: ``make test`` through .ci/run on a fresh clone
-at commit b1992f3 (README, Results). Corners: tt is tt, 1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high
+Each transistor figure is from the extracted blocks, in run E: ``make test`` through .ci/run on a
+fresh clone at commit b1992f3 (README, Results). The model, logic and flow figures are from
+``signoff sim signoff/hanoc.toml BENCH --corner C`` on the work that followed (commit cac02b0 and the
+changes committed after it); the flow times the routed controller at its own slow and fast Liberty
+corners. Corners: tt is tt, 1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high
 resistors and capacitors; fast is ff, 1.95 V, 70 C with low resistors and capacitors.
 
 .. list-table::
@@ -202,6 +224,152 @@ resistors and capacitors; fast is ff, 1.95 V, 70 C with low resistors and capaci
      - 0.159
      - 0.478
      - 0.127
+   * - enob: M = 256, 1 to 30 pF (model)
+     - at least 7.5 bits
+     - 9.25
+     - 8.43
+     - 9.18
+   * - enob_stretch: the same (model)
+     - at least 8.5 bits, stretch
+     - 9.25
+     - 8.43, not met
+     - 9.18
+   * - model_agreement: Tx/TREF at 20 pF, model against extracted transistors
+     - at most 1 %
+     - 0.050
+     - 0.128
+     - 0.003
+   * - logic_bench, logic_reset (RTL in Icarus)
+     - 0 failures, 0 unknown outputs
+     - 0, 0
+     -
+     -
+   * - flow_route, flow_setup_slack, flow_hold_slack (routed controller)
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 79.8 ns, 0.209 ns
+     -
+     -
+
+Model
+-----
+
+The real-number model (rtl/hanoc_model.sv) describes each oscillator by its period against its load,
+
+.. math::
+
+   T_1(C) = t_{0,1} + k_1 C + q_1 C^2, \qquad
+   T_2(C) = \frac{(t_{0,2} + k_2 C + q_2 C^2)(1 + r)}{g_\mathrm{trim}(\mathrm{TRIM})}
+
+with C the sensor through the switch box and 200 ohm, or CREF's equivalent load at its CTRIM code,
+g_trim the gain of each TRIM code relative to code 16 and r the gain mismatch left after the trim.
+Every period carries its own Gaussian jitter. The controller's RTL runs around it in Icarus.
+
+The model bench (benches/model.py) measures the parameters at the corner it runs at, on the
+extracted bias and core, before it converts. Both oscillators are timed at 1, 3, 6, 12, 24 and
+30 pF, which leave out 8 and 20 pF, and each is fitted by least squares. CREF's equivalent load is
+read from both oscillators' periods on it, and the CTRIM table takes the shape of hanoc/cref_tt.json
+scaled to it. The TRIM table takes the shape of hanoc/trim_gain_tt.json scaled to the gains measured
+at codes 0 and 31 at this corner. The residual r is the larger of 0.5 % and the worst that the twenty
+seeds' typical codes leave at that corner: 0.5 % at tt and 2.79 % at slow and fast (design notes,
+Typical codes at slow and fast).
+
+The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent
+in a transient. With NODE held at each threshold by a source, .noise gives the comparator's output
+noise above 1/T, referred to its input through the stage's gain and divided by the ramp's slope; the
+charging and discharging currents' noise is taken over each half period. At 30 pF this gives about
+20 ns at each threshold and 5 to 6 ns from each current at tt, 29 ns rms a period in all (0.2 % of
+the period), and 38 ns at slow. The poly resistors carry 1 to 3 % of the comparator's noise in that
+run. The model uses the 30 pF figure at every load, which overstates the jitter at small loads. With
+jitter off, the model reads 9.44, 8.55 and 9.32 bits, so jitter costs about 0.1 bit.
+
+A conversion below CREF runs swapped, and its count n_s is mapped onto the direct count scale as
+nA nB / n_s, where nA and nB are a test-mode conversion's two counts taken in the field with the
+sensor connected. Their product is M² g² whatever the load, so the gain ratio g of the two
+oscillators cancels between the two halves of the range. The bench takes the field conversion with
+1 pF at M = 1024 and scales its product by (256/1024)². The gain it reads differs from the model's
+own by -0.17 % at tt, -0.16 % at slow and +0.01 % at fast. With the plain mapping M²/n_s instead, the
+2.79 % residual steps the reading by twice that at CREF.
+
+.. list-table:: The model at M = 256, 146 loads over 1 to 30 pF (model bench at each corner)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - ENOB, field mapping (row enob)
+     - 9.25
+     - 8.43
+     - 9.18
+   * - ENOB, plain mapping
+     - 8.83
+     - 6.31
+     - 6.23
+   * - worst and rms INL after the best line, counts
+     - 1.08, 0.42
+     - 1.95, 0.72
+     - 1.41, 0.43
+   * - range, counts
+     - 885
+     - 860
+     - 867
+   * - TRIM and CTRIM from the tester procedure on the model
+     - 17, 15
+     - 16, 5
+     - 16, 26
+   * - Tx/TREF at 20 pF, transistors and model (agree bench)
+     - 2.4280, 2.4268
+     - 2.4324, 2.4355
+     - 2.4667, 2.4668
+
+At slow the fitted curvature leaves about 0.5 count rms, and the swapped half sits about 0.85 count
+below the direct half, because the two oscillators' zero-load offsets differ by a few fF and the
+field calibration at 1 pF carries that difference.
+
+The user reads Cx from the count. Taken as CREF n/M with the nominal 8 pF, the reading is off by up to
+1.06 pF at tt, 1.81 pF at slow and 1.66 pF at fast, because the zero-load offset and CREF's tolerance
+enter it. After a two-point calibration (offset and gain, at 1 and 30 pF) the worst error is 44 fF
+at tt, 61 fF at slow and 41 fF at fast, and the rms error 16, 29 and 17 fF (``python
+doc/model_plots.py`` on the model bench records above).
+
+Logic and flow
+--------------
+
+The logic bench (benches/logic_tb.sv) runs the controller around the model with the typical
+parameter set (hanoc/model_tt.params, measured by the model bench at tt) and checks every result
+against the model's own equations: conversions direct and swapped, the test mode, OVF, OPEN with an
+open sensor and not with 1 pF, TIMEOUT with either oscillator stopped, every M_SEL, CLK at
+32.768 kHz and at 1 MHz, START during a conversion, RST_N during each phase, a window shorter than a
+CLK period, M = 1024 near full scale, and long first periods. It made 534 checks with no failure. The
+reset test (benches/reset_tb.sv) drives every input, the oscillators running, and finds no unknown
+output bit in reset or after it.
+
+The controller goes through the stock OpenROAD flow on sky130hd (flow/run_flow.py): 427 cells and
+4,838 um² after synthesis, routed with no violation, timed with the slow (ss, -40 C, 1.40 V) and fast
+(ff, -40 C, 1.95 V) Liberty and a 5 % derate. CLK is constrained at 1 MHz and OSC1 and OSC2 at 100 ns
+in their own asynchronous groups, about six times faster than the 581 ns that the extracted core
+shows at fast with 1 pF. The worst setup slack is 79.8 ns (slow) and the worst hold slack 0.209 ns
+(fast).
+
+.. list-table:: Power at tt, converting 30 pF at M = 32
+   :header-rows: 1
+
+   * - part
+     - power
+     - source
+   * - analog (bias, core, switch box, buffers)
+     - 47.0 uW
+     - power bench, extracted, run E
+   * - controller
+     - 6.0 uW
+     - flow bench: routed netlist in Icarus on the kit's cell models, one conversion, report_power
+       with the tt Liberty, CLK at 1 MHz
+   * - total
+     - 53.0 uW
+     - against the specification's 50 uW, not met (pending list)
+
+The controller's flip-flops (3.3 uW) and clock tree (2.6 uW) take nearly all of its 6.0 uW. The same controller as the kit's standard-cell transistors in ngspice (``make power-ctrl``)
+had not finished one conversion after 62 minutes of one core, so no transistor figure stands.
 
 Blocks
 ------
@@ -242,9 +410,9 @@ Blocks
 Known limits of this release
 ----------------------------
 
-The analog power at tt is 47.0 uW, within the specification's 50 uW but far above the 30 uW we aim
-at, because the comparator's first-stage tail and OB's pull-ups were made stronger to hold the
-zero-load period at slow on the drawn core. The controller's power comes on top.
+The analog power at tt is 47.0 uW, far above the 30 uW we aim at, because the comparator's
+first-stage tail and OB's pull-ups were made stronger to hold the zero-load period at slow on the
+drawn core. With the controller's 6.0 uW the total is 53.0 uW, above the specification's 50 uW.
 
 The zero-load period at slow (4.98 % against 5) and the linearity at slow (19.0 fF against 20) meet
 their rows with little margin; the residual mismatch reads 0.320 % at worst (seed 13) against 0.5.
@@ -260,8 +428,8 @@ project row load_residual, which is on the pending list). At 30 pF it differs by
 With the codes that each seed chose at tt, the gain mismatch at 8 pF reads up to 2.79 % at slow and
 at fast (``make residual-corners``, extracted), against at most 0.32 % at tt. Those corners move
 process, supply and temperature together, so this is not a figure for one die across the supply
-and temperature range alone, which has not been run. The field rerun of the test mode at M = 1024 is
-meant to follow the conditions of the moment; it is not shown yet (pending list).
+and temperature range alone, which has not been run. The field rerun of the test mode at M = 1024 follows the
+conditions of the moment: on the model it reads the gain ratio within 0.17 % (Model).
 
 Near CREF the two oscillators pull each other: on the drawn core they lock when Cx lies within about
 0.03 % of CREF's effective value, about 2.5 fF at 8 pF, and a sensor there reads CREF (lock bench at
@@ -270,11 +438,14 @@ tt and slow, extracted, commit 4661704; on the pending list).
 A leaky sensor steals charging current. A 100 Mohm leak costs about 0.5 % of gain at 1 uA, and this
 is not trimmed.
 
-The power figure covers the analog part only. The controller runs in Icarus, so its power comes later
-from the flow's report.
-
 Figures
 -------
+
+.. image:: model_counts.png
+
+The model's count and its INL after the best line against Cx at M = 256, at tt, slow and fast (the
+model bench's records, drawn by ``python doc/model_plots.py``; ``make model-plots`` reruns both).
+Below CREF the counts are swapped ones mapped with the field test mode.
 
 .. image:: hanoc_core_layout.png
 

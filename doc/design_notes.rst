@@ -892,3 +892,46 @@ Locking on the drawn core
    detuning of 0.13 % (770 periods), so this run does not tell slow pulling from a start that has
    not settled there; a run of at least one beat would. The coupling path has not been traced.
    The case is on the pending list (hanoc_lock_near_cref).
+
+Model and controller
+--------------------
+
+A circuit slip the model sees
+   A planted circuit fault must lower a figure of the model, although the model takes its
+   parameters from the faulty core too, so a slip that only moves the offset or the gain is
+   absorbed. Three slips were tried on a copy of the tree, each drawn into the core by the layout
+   script, with the linearity bench at tt (``signoff sim signoff/hanoc.toml linearity --corner
+   tt`` in the copy, extracted). The first stage's tail XMt at an eighth of its width (W = 3)
+   read 9.79 fF rms against 2.3 fF, and the cross-coupled loads XMx drawn at the diode's width
+   (0.84), which makes the stage nearly integrate, read 6.09 fF: the comparator's delay is too
+   small a share of the period at tt for either to bend T(C) far. Both threshold taps decoupled
+   by 0.13 pF (an 8 um MIM) instead of 2 pF read 48.1 fF, because the charge that each edge throws
+   onto a tap has not left it by the next crossing at small loads. With that slip the model bench
+   read 7.36 bits at slow against 8.43 (``signoff sim signoff/hanoc.toml model --corner slow`` in
+   the copy), so it is the planted fault (tests/faults/threshold_tap_capacitor.patch, row enob).
+
+The first edge and the beat
+   After RUN rises the oscillator charges its node from VSS to VH and OUT rises at the end of that
+   first half, 0.60 of a period after RUN at tt, not at the end of a long first period. The model
+   therefore carries first_extra = -0.40 (model bench at each corner). Above CREF both
+   oscillators run at nearly the same frequency and their periods beat: OSC1's period at 24 pF
+   timed over 4 periods read 0.13 % short against 10 periods, and over 6 periods the fit still
+   misses by up to 11 ns at 24 pF at tt, 0.1 % of that period.
+
+Swapped conversions and the residual gain
+   Below CREF the count is swapped, n_s = M g CREF/Cx, and mapped as M²/n_s it reads Cx with the
+   gain 1/g, against g above CREF. With the 2.79 % residual that the model carries at slow and
+   fast, the reading steps by twice that at CREF and the model read 6.31 and 6.23 bits (model
+   bench). Mapping it as nA nB/n_s, with a test-mode conversion taken in the field, cancels g,
+   and the model read 8.43 and 9.18 bits. The field conversion runs at M = 1024 with 1 pF, where
+   nA is near 160; at M = 256 nA would be near 40, which the tester procedure refuses.
+
+Power with the controller
+   The routed controller takes 6.0 uW at tt with CLK at 1 MHz while it converts 30 pF (flow bench,
+   report_power with the tt Liberty on one conversion of the routed netlist in Icarus), 3.3 uW in
+   its flip-flops and 2.6 uW in its clock tree. With the analog part's 47.0 uW (power bench, run E)
+   the converter takes 53.0 uW, above the specification's 50 uW. The analog part is the larger
+   lever: its comparator tail and OB's pull-ups were made stronger to hold the zero-load period at
+   slow on the drawn core. In the controller, the result registers and the phase timer are clocked
+   at every CLK edge though they change only once a conversion. No change has been tried yet, and
+   the case is on the pending list (hanoc_power_with_controller).

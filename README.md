@@ -32,9 +32,12 @@ signoff simulates every bench on the drawn and extracted blocks (bias, core and 
 capacitance only), so the transistor figures below are extracted ones. They come from run E: the
 README's test command (`make test`, as CI runs it, through .ci/run with an empty HOME) on a fresh
 clone at commit b1992f3, on 8 cores, which ended in SIGNOFF OPEN for signoff/hanoc.toml (every
-failure on the pending list) and SIGNOFF PASS for signoff/hanoc_core.toml. The real-number model is
-not built yet, so there is no model column. The pending list (signoff/pending) holds every row that
-is not met or not built, and CI prints it.
+failure on the pending list) and SIGNOFF PASS for signoff/hanoc_core.toml. The model rows come from
+the real-number model (rtl/hanoc_model.sv) with its parameters measured on the extracted core at each
+corner by the same bench (`signoff sim signoff/hanoc.toml model --corner C`, and `agree`), and the
+logic rows from the controller's RTL in Icarus and its routed netlist, all on the work that followed
+run E (commit cac02b0 and the changes committed after it). The pending list (signoff/pending) holds
+every row that is not met, and CI prints it.
 
 | row | limit | tt | slow | fast | view |
 |---|---|---|---|---|---|
@@ -52,19 +55,31 @@ is not met or not built, and CI prints it.
 | supply_reading_shift: project row, 1.4 against 1.95 V | at most 50 fF | 78.8, not met (pending) |  |  | extracted |
 | open_sensor_count: project row, swapped count over 12 M | at least 1.5 | 2.36 | 2.36 | 2.21 | extracted |
 | open_sensor_latch: project row, Q and QB both low | at most 1 ns | 0.159 | 0.478 | 0.127 | extracted |
-| enob, enob_stretch, model_agreement | 7.5 bits, 8.5 bits, 1 % | not built | | | model |
-| logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, slack at least 0 | not built | | | logic |
+| enob: M = 256, 1 to 30 pF | at least 7.5 bits | 9.25 | 8.43 | 9.18 | model |
+| enob_stretch: the same | at least 8.5 bits (stretch) | 9.25 | 8.43, not met | 9.18 | model |
+| model_agreement: Tx/TREF at 20 pF, model against transistors | at most 1 % | 0.050 | 0.128 | 0.003 | model, extracted |
+| logic_bench: self-checking bench around the model | 0 failures | 0 | | | RTL |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | RTL |
+| flow_route, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 79.8 ns, 0.209 ns | | | routed, slow and fast Liberty |
 
 Two rows are met with little margin: the zero-load period at slow (4.98 % against 5) and the
 linearity at slow (19.0 fF against 20). The residual mismatch reads 0.320 % at worst (seed 13). The
 supply shift is not met: the reading follows the zero-load offset, which the comparator's trip
 delay moves with the supply (design notes, Supply shift on the drawn core).
 
+The model reads ENOB from 146 conversions at M = 256. A conversion below CREF runs swapped and is
+mapped onto the direct count scale with the counts of a test-mode conversion run in the field (1 pF,
+M = 1024), which cancels the gain ratio of the two oscillators. With the plain mapping (M²/n) the
+2.79 % residual gain mismatch that the model carries at slow and fast leaves 6.31 and 6.23 bits
+(datasheet, Model). The power row counts the analog part alone (47.0 uW). The routed controller adds
+6.0 uW at CLK 1 MHz (flow bench, tt Liberty), 53.0 uW in all against the specification's 50 uW, which
+is on the pending list.
+
 The trim's load independence (row load_residual of benches/long.toml) runs outside CI as
 `make load-residual`: on this oscillator 6 of its 20 seeds read above 0.5 % at 1 pF, up to 0.88 %,
 while 30 pF reads at most 0.31 % (commit a4ef994, extracted; design notes, Gain at 1 pF after a trim
 at 8 pF). The same seeds with their typical codes read up to 2.79 % at slow and at fast (`make
-residual-corners`, extracted), the residual that the model will carry.
+residual-corners`, extracted), the residual that the model carries at those corners.
 Near CREF the drawn core's two oscillators lock when Cx lies within about 0.03 % of CREF's effective
 value (about 2.5 fF at 8 pF) and are pulled within about 0.15 % (`make lock-run` settings at tt and
 slow on commit 4661704, extracted; design notes, Locking on the drawn core); the case is on the
@@ -75,8 +90,9 @@ pending list.
 
 ## Set-up and use
 
-The machine needs ngspice with the d_cosim Icarus bridge (ivlng.so), Icarus Verilog, Python 3, the
-SKY130 kit under `$PDK_ROOT` (sky130A) and `signoff`, the project's sign-off tool. Two commands set up
+The machine needs ngspice with the d_cosim Icarus bridge (ivlng.so), Icarus Verilog, Yosys, OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3, the SKY130 kit under `$PDK_ROOT`
+(sky130A) and `signoff`, the project's sign-off tool. Two commands set up
 a fresh machine and use it:
 
 ```
@@ -102,7 +118,11 @@ and `make cref-table` measure the TRIM and CTRIM tables and c0 that the tester p
 (hanoc/trim_gain_tt.json, hanoc/cref_tt.json), `make lock-run`, `make load-residual` and `make
 residual-corners` are the long runs above, `make crossings` runs the offset, startup, switchbox_ron and linearity benches at the
 five crossed conditions of benches/crossings.toml, and `make layout-plot` draws
-doc/hanoc_core_layout.png.
+doc/hanoc_core_layout.png. `make model` and `make agree` (MODEL_CORNER=tt, slow or fast) run the
+model's benches at one corner, `make model-plots` runs the model at every corner and draws
+doc/model_counts.png, `make logic`, `make reset` and `make flow` run the logic bench, the reset test
+and the controller's flow, and `make power-ctrl` runs the converter with the controller as the kit's
+standard-cell transistors (too long for CI; it has not finished a conversion yet).
 
 ## Layout of the repository
 
@@ -110,11 +130,12 @@ doc/hanoc_core_layout.png.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level hanoc.spice |
 | layout/ | the klayout.db script that draws bias, oscillator, switch box, CREF and core |
-| rtl/ | the controller, hanoc_ctrl.sv |
-| hanoc/ | the tester procedure (tester.py), waveform measurements and deck builders |
+| rtl/ | the controller, hanoc_ctrl.sv, and the real-number model, hanoc_model.sv |
+| hanoc/ | the tester procedure (tester.py), the model's parameter runs and ENOB arithmetic, waveform measurements and deck builders |
 | benches/ | ngspice decks and command benches, one per row or characterisation |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | Python tests, own cases (tests/cases) and planted faults (tests/faults) |
+| flow/ | the controller's stock OpenROAD flow settings and script, and its gate-level netlist in SPICE |
 | doc/ | datasheet, design review, design notes and plots |
 
 The datasheet is doc/datasheet.rst.
