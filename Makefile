@@ -157,10 +157,10 @@ reset: setup
 MODEL_CORNER ?= tt
 .PHONY: model agree
 model: setup rtl layout
-	signoff sim signoff/hanoc.toml model --corner $(MODEL_CORNER) --out build/signoff/model_$(MODEL_CORNER)
+	signoff sim benches/long.toml model --corner $(MODEL_CORNER) --out build/signoff/model_$(MODEL_CORNER)
 
 agree: setup rtl layout
-	signoff sim signoff/hanoc.toml agree --corner $(MODEL_CORNER) --out build/signoff/agree_$(MODEL_CORNER)
+	signoff sim benches/long.toml agree --corner $(MODEL_CORNER) --out build/signoff/agree_$(MODEL_CORNER)
 
 # The model's count and INL figure and its reading errors, from the model bench at every corner
 .PHONY: model-plots

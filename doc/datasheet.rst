@@ -140,9 +140,9 @@ Characteristics
 ---------------
 
 Each transistor figure is from the extracted blocks, in run E: ``make test`` through .ci/run on a
-fresh clone at commit b1992f3 (README, Results). The model, logic and flow figures are from
-``signoff sim signoff/hanoc.toml BENCH --corner C`` on the work that followed (commit cac02b0 and the
-changes committed after it); the flow times the routed controller at its own slow and fast Liberty
+fresh clone at commit b1992f3 (README, Results). The model figures are from ``make model`` and ``make agree``
+(benches/long.toml, outside CI) and the logic and flow figures from ``signoff sim signoff/hanoc.toml
+BENCH``, on the work that followed (commit cac02b0 and the changes committed after it); the flow times the routed controller at its own slow and fast Liberty
 corners. Corners: tt is tt, 1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high
 resistors and capacitors; fast is ff, 1.95 V, 70 C with low resistors and capacitors.
 
@@ -409,6 +409,33 @@ Blocks
 
 Known limits of this release
 ----------------------------
+
+These rows are not met and stand on the pending list (signoff/pending), with their best figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - best figure
+     - limit
+   * - supply_reading_shift, at tt
+     - 78.8 fF (run E, extracted)
+     - at most 50 fF
+   * - load_residual, 20 seeds at 1, 8 and 30 pF
+     - 0.88 % at 1 pF (seed 12, extracted)
+     - at most 0.5 %
+   * - power with the controller, at tt
+     - 53.0 uW (47.0 analog, extracted, and 6.0 controller, routed)
+     - at most 50 uW
+   * - zero_cap_period at the crossed condition ss, 1.4 V, 0 C, low passives
+     - 5.07 % (OSC2, extracted, ``make crossings``)
+     - at most 5 %
+   * - no locking near CREF
+     - locks within about 0.03 % of CREF (``make lock-run``, extracted)
+     - the period ratio follows Cx
+   * - enob and model_agreement in CI
+     - met outside CI (Model, above)
+     - judged in CI at every corner
 
 The analog power at tt is 47.0 uW, far above the 30 uW we aim at, because the comparator's
 first-stage tail and OB's pull-ups were made stronger to hold the zero-load period at slow on the

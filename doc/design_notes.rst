@@ -935,3 +935,14 @@ Power with the controller
    slow on the drawn core. In the controller, the result registers and the phase timer are clocked
    at every CLK edge though they change only once a conversion. No change has been tried yet, and
    the case is on the pending list (hanoc_power_with_controller).
+
+The model in CI
+   With the model and agree benches at every corner and the planted tap fault in
+   signoff/hanoc.toml, CI on a fresh clone (commit c67a021, 8 cores) took 101 minutes and 637
+   minutes of processor time, against 30 and 167 before, and failed: the power run at tt and the
+   start-up run at fast had not finished after 30 minutes each. Each model bench ran three ngspice
+   runs at once beside the other benches' own workers, so up to 19 runs shared the 8 cores and
+   every run went at about half speed. The open-sensor run at fast alone took 20 minutes of
+   processor time. Both benches and the fault now run from benches/long.toml (``make model``,
+   ``make agree``), and their rows stand on the pending list until their parameter runs are cut
+   down to fit CI.

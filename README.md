@@ -34,7 +34,8 @@ README's test command (`make test`, as CI runs it, through .ci/run with an empty
 clone at commit b1992f3, on 8 cores, which ended in SIGNOFF OPEN for signoff/hanoc.toml (every
 failure on the pending list) and SIGNOFF PASS for signoff/hanoc_core.toml. The model rows come from
 the real-number model (rtl/hanoc_model.sv) with its parameters measured on the extracted core at each
-corner by the same bench (`signoff sim signoff/hanoc.toml model --corner C`, and `agree`), and the
+corner by the same bench (`make model` and `make agree` with MODEL_CORNER=tt, slow or fast, which run
+benches/long.toml outside CI, because in CI they took it from 30 to 101 minutes), and the
 logic rows from the controller's RTL in Icarus and its routed netlist, all on the work that followed
 run E (commit cac02b0 and the changes committed after it). The pending list (signoff/pending) holds
 every row that is not met, and CI prints it.
@@ -55,9 +56,9 @@ every row that is not met, and CI prints it.
 | supply_reading_shift: project row, 1.4 against 1.95 V | at most 50 fF | 78.8, not met (pending) |  |  | extracted |
 | open_sensor_count: project row, swapped count over 12 M | at least 1.5 | 2.36 | 2.36 | 2.21 | extracted |
 | open_sensor_latch: project row, Q and QB both low | at most 1 ns | 0.159 | 0.478 | 0.127 | extracted |
-| enob: M = 256, 1 to 30 pF | at least 7.5 bits | 9.25 | 8.43 | 9.18 | model |
+| enob: M = 256, 1 to 30 pF, outside CI (pending) | at least 7.5 bits | 9.25 | 8.43 | 9.18 | model |
 | enob_stretch: the same | at least 8.5 bits (stretch) | 9.25 | 8.43, not met | 9.18 | model |
-| model_agreement: Tx/TREF at 20 pF, model against transistors | at most 1 % | 0.050 | 0.128 | 0.003 | model, extracted |
+| model_agreement: Tx/TREF at 20 pF, model against transistors, outside CI (pending) | at most 1 % | 0.050 | 0.128 | 0.003 | model, extracted |
 | logic_bench: self-checking bench around the model | 0 failures | 0 | | | RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 79.8 ns, 0.209 ns | | | routed, slow and fast Liberty |
