@@ -95,8 +95,8 @@ crossings: setup rtl layout
 	    --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1 \
 	    || { tail -n 3 build/crossings/$$0_$$1.log; echo "$$0 at $$1: missed or failed, see build/crossings/$$0_$$1.log"; exit 1; }; tail -n 3 build/crossings/$$0_$$1.log'
 
-# The trim's load independence: the trim bench with periods at 1 and 30 pF as well, 20 seeds at
-# tt, about 2.5 hours of one core (row load_residual of benches/long.toml)
+# The trim's load independence: the trim bench, 20 seeds at tt, judged on the period ratio's square
+# root at 1 and 30 pF (row load_residual of benches/long.toml); about 20 minutes of one core a seed
 LOAD_RESIDUAL_JOBS ?= 4
 .PHONY: load-residual
 load-residual: setup rtl layout
@@ -104,7 +104,7 @@ load-residual: setup rtl layout
 
 # The residual that the typical codes leave at slow and fast: the trim bench on 20 seeds at tt
 # records each seed's codes in build/trim_codes, then the same seeds run at slow and fast with those
-# codes. About 10 minutes of six cores at each corner.
+# codes, each with its periods at 1, 8 and 30 pF. About 15 to 20 minutes of one core a seed.
 RESIDUAL_JOBS ?= 6
 .PHONY: residual-corners
 residual-corners: setup rtl layout

@@ -1,4 +1,5 @@
-"""Residual gain mismatch after the tester procedure, from periods at 8 pF, and with --loads at 1 and 30 pF too.
+"""Residual gain mismatch after the tester procedure: R1/R2 - 1, each R the slope of an
+oscillator's period against its load at 1, 8 and 30 pF.
 
 --record DIR writes each sample's codes to DIR/seed_SEED.json. --codes DIR takes TRIM and CTRIM from
 that file, written by a run at tt, in place of the procedure, so that a run at another corner gives
@@ -18,10 +19,20 @@ STANDARD_PF = 8.0
 WINDOW = 256
 # slowest period at tt in each run, with margin; the run length follows from it
 PERIOD_GUESS_S = 4.8e-6
-LOAD_PERIOD_GUESS_S = {1.0: 5e-6, 30.0: 17e-6}
-# At 1 pF one oscillator runs seven times faster than the other, so the load runs time each
-# oscillator over 20 us rather than over a count of periods.
-LOAD_SPAN_S = 20e-6
+
+# Loads for each oscillator's gain: slowest period in the run, and how its periods are timed.
+# At 1 pF one oscillator runs seven times faster than the other and its first periods run long
+# while the bias settles, so it is timed late over 10 us. At 8 and 30 pF the periods from the
+# second rising edge on hold within 0.04 %.
+LOADS = {
+    1.0: {"period_guess_s": 5e-6, "span_s": 10e-6},
+    8.0: {"period_guess_s": 4.8e-6, "cycles": 4},
+    30.0: {"period_guess_s": 17e-6, "cycles": 1},
+}
+# The gain needs each period right to 0.05 %, so the load runs limit the step to 10 ns, as the
+# linearity bench does. The test-mode passes keep 50 ns, where Gear steps gave periods within
+# 0.03 % of tighter settings, far below one count at M = 256.
+LOAD_STEP_S = 10e-9
 
 
 def residual(run):
@@ -62,48 +73,64 @@ def read_codes(folder, sample_seed):
     return tuple(codes)
 
 
+def load_runs(folder, trim, ctrim):
+    """Both oscillators at each load, direct and swapped, at the final codes.
+
+    At 8 pF CREF stays at CTRIM 0, as in the test-mode passes, because with CREF trimmed to the
+    standard both oscillators would run at one frequency and could lock.
+    """
+    runs = {}
+    for load, timing in LOADS.items():
+        runs[load] = topbench.periods(
+            folder, f"load_{load:g}p", topbench.sensor(load),
+            trim=trim, ctrim=0 if load == STANDARD_PF else ctrim, step_s=LOAD_STEP_S, **timing,
+        )
+    return runs
+
+
+def print_gain(runs):
+    """OSC1's periods direct and OSC2's swapped, each with the load on it, give R1, R2 and c0."""
+    loads = list(runs)
+    osc1 = [runs[load].t1_direct for load in loads]
+    osc2 = [runs[load].t2_swapped for load in loads]
+    r1, c0_1 = measure.load_gain(loads, osc1)
+    r2, c0_2 = measure.load_gain(loads, osc2)
+    mismatch = measure.slope_residual_pct(loads, osc1, osc2)
+    for load, run in runs.items():
+        print(f"testmode_residual_{load:g}p_pct = {residual(run):.4f}")
+    print(f"load_residual_pct = {max(residual(runs[load]) for load in loads if load != STANDARD_PF):.4f}")
+    print(f"r1_ns_per_pf = {1e9 * r1:.5f}")
+    print(f"r2_ns_per_pf = {1e9 * r2:.5f}")
+    print(f"c0_osc1_ff = {1e3 * c0_1:.2f}")
+    print(f"c0_osc2_ff = {1e3 * c0_2:.2f}")
+    print(f"gain_mismatch_pct = {mismatch:.4f}")
+    print(f"residual_pct = {abs(mismatch):.4f}")
+
+
 def main(argv):
     parser = Parser(prog="trim.py", description=__doc__)
-    parser.add_argument("--loads", action="store_true", help="periods at 1 and 30 pF as well, at the final codes")
     parser.add_argument("--record", metavar="DIR", help="write this sample's codes to DIR/seed_SEED.json")
     parser.add_argument("--codes", metavar="DIR", help="take the codes from DIR/seed_SEED.json instead of the procedure")
     args = parser.parse_args(argv[1:])
     if args.codes and args.record:
         raise UsageError("--codes and --record exclude each other")
-    loads = args.loads
     folder = spice.signoff_files()[2]
     standard = topbench.sensor(STANDARD_PF)
 
     if args.codes:
         trim, ctrim = read_codes(args.codes, seed())
-        final = topbench.periods(folder, "trim_final", standard, trim=trim, ctrim=0, period_guess_s=PERIOD_GUESS_S)
+        runs = load_runs(folder, trim, ctrim)
         print(f"trim_code = {trim}")
         print(f"ctrim_code = {ctrim}")
-        print(f"residual_pct = {residual(final):.4f}")
+        print_gain(runs)
         return
 
-    # The counts at M = 256 come from the transistors' periods and edges through the counter's
-    # window arithmetic, so that twenty seeds fit the time of a CI run. The co-simulated test mode
-    # at M = 256 is the convert_cosim bench (make convert-cosim).
+    # The counts at M = 256 come from the transistors' periods and edges through the controller's
+    # window arithmetic, its start synchroniser included, so that twenty seeds fit the time of a CI
+    # run. The co-simulated test mode at M = 256 is the convert_cosim bench (make convert-cosim).
     counts = topbench.PeriodCounts(folder, standard, WINDOW, PERIOD_GUESS_S)
     procedure = tester.run_procedure(counts, WINDOW, STANDARD_PF)
-
-    # At 8 pF the residual is read at CTRIM 0 like the passes, because with CREF trimmed to the
-    # standard both oscillators would run at one frequency and could lock.
-    final = counts.runs.get((procedure.trim, 0))
-    if final is None:
-        final = topbench.periods(
-            folder, "trim_final", standard, trim=procedure.trim, ctrim=0, period_guess_s=PERIOD_GUESS_S
-        )
-
-    # load independence at the final codes, a long run of its own (make load-residual)
-    load_residuals = {}
-    for load, guess in (LOAD_PERIOD_GUESS_S.items() if loads else ()):
-        run = topbench.periods(
-            folder, f"load_{load:g}p", topbench.sensor(load),
-            trim=procedure.trim, ctrim=procedure.ctrim, period_guess_s=guess, span_s=LOAD_SPAN_S,
-        )
-        load_residuals[load] = residual(run)
+    runs = load_runs(folder, procedure.trim, procedure.ctrim)
 
     count_a, count_b = procedure.first_counts
     before = 100.0 * (count_a * count_b) ** 0.5 / WINDOW - 100.0
@@ -113,11 +140,7 @@ def main(argv):
     first = counts.runs[(tester.MID_CODE, 0)]
     ratio = measure.gain_ratio(first.t1_direct, first.t1_swapped, first.t2_direct, first.t2_swapped)
     print(f"gain_before_periods_pct = {100.0 * (ratio - 1.0):.4f}")
-    print(f"residual_pct = {residual(final):.4f}")
-    if loads:
-        for load, value in load_residuals.items():
-            print(f"residual_{load:g}p_pct = {value:.4f}")
-        print(f"load_residual_pct = {max(load_residuals.values()):.4f}")
+    print_gain(runs)
     if args.record:
         corner = spice.environment("SIGNOFF_CORNER")
         path = Path(args.record) / f"seed_{seed()}.json"

@@ -140,7 +140,10 @@ Characteristics
 ---------------
 
 Each transistor figure is from the extracted blocks, in run E: ``make test`` through .ci/run on a
-fresh clone at commit b1992f3 (README, Results). The model figures are from ``make model`` and ``make agree``
+fresh clone at commit b1992f3 (README, Results), except residual_mismatch and
+testmode_load_agnostic, which are from run F (README, Results): the trim bench that reads R1/R2
+from period slopes on 20 seeds and the testmode bench, on the circuit of commit 357ce13 with test
+counts that open their window as the controller does. The model figures are from ``make model`` and ``make agree``
 (benches/long.toml, outside CI) and the logic and flow figures from ``signoff sim signoff/hanoc.toml
 BENCH``, on the work that followed (commit cac02b0 and the changes committed after it); the flow times the routed controller at its own slow and fast Liberty
 corners. Corners: tt is tt, 1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high
@@ -174,9 +177,9 @@ resistors and capacitors; fast is ff, 1.95 V, 70 C with low resistors and capaci
      - 4.13
      - 4.98
      - 3.98
-   * - residual_mismatch: worst of 20 seeds after trim
+   * - residual_mismatch: worst of 20 seeds after trim, R1/R2 from period slopes
      - at most 0.5 %
-     - 0.320
+     - 0.625 %, not met (run F)
      -
      -
    * - oscillator_startup: later oscillator after 1.4 V
@@ -201,7 +204,7 @@ resistors and capacitors; fast is ff, 1.95 V, 70 C with low resistors and capaci
      -
    * - testmode_load_agnostic: project row, M = 64
      - at most 1 step
-     - 0.210
+     - 0.105 (run F)
      -
      -
    * - linearity_inl: project row, rms after the best line
@@ -270,8 +273,9 @@ extracted bias and core, before it converts. Both oscillators are timed at 1, 3,
 read from both oscillators' periods on it, and the CTRIM table takes the shape of hanoc/cref_tt.json
 scaled to it. The TRIM table takes the shape of hanoc/trim_gain_tt.json scaled to the gains measured
 at codes 0 and 31 at this corner. The residual r is the larger of 0.5 % and the worst that the twenty
-seeds' typical codes leave at that corner: 0.5 % at tt and 2.79 % at slow and fast (design notes,
-Typical codes at slow and fast).
+seeds' typical codes leave at that corner: 0.625 % at tt (run F) and 2.79 % at slow and fast (design
+notes, Typical codes at slow and fast). The model figures below were made with r = 0.5 % at tt and
+have not been rerun since.
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent
 in a transient. With NODE held at each threshold by a source, .noise gives the comparator's output
@@ -418,6 +422,9 @@ These rows are not met and stand on the pending list (signoff/pending), with the
    * - row
      - best figure
      - limit
+   * - residual_mismatch, 20 seeds at tt, R1/R2 from period slopes at 1, 8 and 30 pF
+     - 0.625 % (seed 12, run F, extracted)
+     - at most 0.5 %
    * - supply_reading_shift, at tt
      - 78.8 fF (run E, extracted)
      - at most 50 fF
@@ -442,7 +449,10 @@ first-stage tail and OB's pull-ups were made stronger to hold the zero-load peri
 drawn core. With the controller's 6.0 uW the total is 53.0 uW, above the specification's 50 uW.
 
 The zero-load period at slow (4.98 % against 5) and the linearity at slow (19.0 fF against 20) meet
-their rows with little margin; the residual mismatch reads 0.320 % at worst (seed 13) against 0.5.
+their rows with little margin. The residual mismatch reads 0.625 % at worst (seed 12) against
+0.5 %. The trim equalises the two oscillators' periods near 7 pF, and under mismatch their zero-load
+offsets differ by 10.3 fF on average (sigma 11.6 fF), which leaves a gain difference of about 0.14 % for every 10 fF (design
+notes, Gain mismatch after the trim, from period slopes).
 The supply shift at tt (78.8 fF against 50) does not meet its row (run E). The reading follows the zero-load offset,
 which the comparator's trip delay moves with the supply; the pull-down of OB that keeps OSC1
 running under mismatch made that move larger (design notes, Supply shift on the drawn core).
@@ -452,8 +462,10 @@ oscillators' comparator delays differ, so the gain there differs by up to 0.88 %
 (``make load-residual`` at commit a4ef994, 20 seeds, extracted; six seeds above the 0.5 % of the
 project row load_residual, which is on the pending list). At 30 pF it differs by at most 0.31 %.
 
-With the codes that each seed chose at tt, the gain mismatch at 8 pF reads up to 2.79 % at slow and
-at fast (``make residual-corners``, extracted), against at most 0.32 % at tt. Those corners move
+With the codes that each seed chose at tt, the gain mismatch at 8 pF, read as the square root of
+the four periods, reads up to 2.79 % at slow and at fast (``make residual-corners`` at commit
+a4ef994, extracted), against at most 0.32 % read the same way at tt. That target now reads R1/R2
+from period slopes and has not been rerun. Those corners move
 process, supply and temperature together, so this is not a figure for one die across the supply
 and temperature range alone, which has not been run. The field rerun of the test mode at M = 1024 follows the
 conditions of the moment: on the model it reads the gain ratio within 0.17 % (Model).

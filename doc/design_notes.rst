@@ -272,6 +272,63 @@ Gain at 1 pF after a trim at 8 pF
    drawn. The row stays open with six recorded attempts: the five above, and the first, on an
    earlier oscillator.
 
+Gain mismatch after the trim, from period slopes
+   The residual_mismatch row judges R1/R2, each R the slope of an oscillator's period against its
+   load. The trim bench, reading it that way (Residual read at the trim load), gives 0.625 % at
+   worst on the 20 seeds at tt, seed 12, and four seeds above 0.5 % (run F: ``signoff sim
+   signoff/hanoc.toml trim --corner tt --samples 20`` on the circuit of commit 357ce13, extracted
+   bias and core, 65 minutes of eight cores). Seed 12 reads TRIM 17, 31.0 fF between the offsets
+   and 0.625 %, the figures of the co-simulated trim. The row is open.
+
+   R1/R2 - 1 has a mean of +0.31 % and a sigma of 0.20 % over the seeds. It splits into the
+   residual that the trim leaves at its own load, the square root at 8 pF against CREF at CTRIM 0
+   (mean +0.12 %, sigma 0.12 %, positive in 18 seeds), and the rest, which the zero-load offsets
+   make (mean +0.19 %, sigma 0.20 %, up to 0.57 % at seed 20). The trim equalises the periods near
+   7 pF, so an offset difference dc0 = c0(OSC2) - c0(OSC1) leaves a gain difference near
+   dc0/(7 pF + c0), 0.14 % for every 10 fF. dc0 reads -15.4 to +33.3 fF, mean +10.3 fF and sigma
+   11.6 fF. Without mismatch it is 4.0 fF, and R1/R2 reads -0.011 % at TRIM 16 (the bench's own
+   code on the extracted netlist with mismatch off), so under mismatch the offsets part by more
+   than their nominal difference in 14 of the 20 seeds. We have not found why both means lean the
+   same way. Both leanings together cost about 0.3 % of the row's 0.5 %.
+
+   To see which devices move c0, we widened one device at a time by 10 % in OSC1 of the extracted
+   netlist, without mismatch, and read c0 from OSC1's periods at 1 and 8 pF (332.6 fF as drawn; a
+   scratch script around ``hanoc.topbench.periods_deck``, not kept):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - device, W + 10 %
+        - c0 change
+      * - XMcn (VBPC copy's sink)
+        - -9.7 fF
+      * - XMcp (VBPC diode)
+        - +7.7 fF
+      * - XMt2 (second-stage tail)
+        - -4.9 fF
+      * - XMx1, XMx2 (first-stage cross-coupled loads)
+        - +2.8, +2.4 fF
+      * - XMt (first-stage tail)
+        - -2.4 fF
+      * - XMa1, XMa2 (first-stage diode loads)
+        - -1.0, -2.1 fF
+      * - XMy1, XMy2 (second-stage cross-coupled loads)
+        - +0.7, +2.0 fF
+      * - XMol, XMin pair, XMe2, XMe1, XMrf pair, XMol2, XMo
+        - -0.8 to +0.2 fF
+
+   c0 follows the comparator's currents at about 1 fF for every 1 % (XMcn sets them all through
+   VBPC) and the first stage's ratio of cross-coupled to diode load. The devices that matter most
+   under mismatch are those with a large change here and a small area: both stages' loads (W 0.42
+   to 0.84, L 0.5 and 1) and XMcp. Making them match better without slowing the comparator is the
+   way we will try first, because the zero-load period at slow (4.98 % against 5) leaves no room
+   for a slower one and the analog power at tt (47.0 uW against 50) little for more current. A
+   first look, XMx at W 0.42 (a load ratio of 0.5 in place of 0.8) with no other change, moved
+   seed 12's offset difference from 21.7 to 25.7 fF and seed 13's from -7.6 to +1.7 fF, from
+   periods at 1 and 8 pF at TRIM 16 only. The bench's three loads at each seed's own codes put
+   those two seeds at 31.0 and 15.5 fF, so a look without the 30 pF point decides nothing. No
+   attempt on the circuit has been judged on the row's figure yet.
+
 Linearity on the drawn core
    The drawn core reads 32.9, 40.4 and 35.9 fF rms at tt, slow and fast (linearity bench on the
    extracted bias, core and switch box), where the schematic of the same circuit reads about half.
@@ -662,6 +719,28 @@ Test mode too slow for twenty seeds
    and the convert bench does the same before its co-simulated 20 pF conversion. The co-simulated pass
 stays as ``make convert-cosim``. At tt it read nA = 315 and nB = 208, exactly the pair from the window
 arithmetic.
+
+Test counts opened on the wrong OSC1 edge
+   The window arithmetic opened the window on OSC1's second rising edge after RUN. The controller
+   opens it later: OSC2's first rising edge sets a flag that two OSC1 flops carry to the window, so
+   the window opens on the second OSC1 edge after the one that first samples the flag. Both
+   oscillators leave reset together, so that edge sits at a fixed phase of OSC2, and a count can
+   differ by one with the other rule. On the extracted core at tt, seed 12 at TRIM 16 read nA = 310
+   and nB = 211 with the old rule, so the procedure kept TRIM 16, where the co-simulated controller
+   reads 310 and 210 and the procedure picks TRIM 17. The arithmetic now follows the controller's
+   rule (hanoc.measure.controller_window_open) from each oscillator's first edge, and reads 310 and
+   210 at TRIM 16 and 311 and 211 at TRIM 17, the co-simulated pairs (``build/explore/pass.py``, a
+   scratch script around ``hanoc.topbench.periods``, not kept).
+
+Residual read at the trim load
+   The trim bench read the residual as the square root of T1d T1s / (T2d T2s) with the 8 pF
+   standard against CREF at CTRIM 0, which is exactly the quantity that the trim sets to 1. It
+   equals the gain ratio R1/R2 only when both oscillators have the same zero-load offset c0, so it
+   saw the trim's quantisation and nothing of the offsets, and read 0.320 % at worst on 20 seeds.
+   The bench now times each oscillator with the load on it (OSC1 direct, OSC2 swapped) at 1, 8 and
+   30 pF through the switch box and 200 ohm, at the final codes and a 10 ns step limit, and takes
+   each R as the slope of the least-squares line through those periods. residual_pct is
+   |R1/R2 - 1|. The square root stays printed at each load as testmode_residual_*_pct.
 
 Command benches lost the kit's start-up file
    The deck builders wrote their own .spiceinit into each run folder. That replaced the one signoff

@@ -389,3 +389,9 @@ detectors, and the entries after it).
        30 pF after the trim on 20 seeds, at most 0.5 %. It is not met (design notes, Gain at 1 pF
        after a trim at 8 pF).
      - ``make load-residual`` (benches/long.toml, row load_residual), listed in signoff/pending
+   * - 24
+     - The trim bench read the residual where the trim sets it to 1. From period slopes, seed 12
+       reads 0.625 % (run F).
+     - high
+     - The bench reads abs(R1/R2 - 1) from slopes at 1, 8 and 30 pF. The circuit is not mended yet.
+     - ``trim`` bench, row residual_mismatch, listed in signoff/pending

@@ -164,6 +164,58 @@ def residual_pct(t1_direct, t1_swapped, t2_direct, t2_swapped):
     return 100.0 * abs(gain_ratio(t1_direct, t1_swapped, t2_direct, t2_swapped) - 1.0)
 
 
+def load_gain(loads_pf, periods_s):
+    """Capacitance-to-period gain R and zero-load offset c0 from periods at three or more loads.
+
+    Returns (R in s/pF, c0 in pF) of the least-squares line T = R (C + c0).
+    """
+    loads = np.asarray(loads_pf, dtype=float)
+    values = np.asarray(periods_s, dtype=float)
+    if loads.ndim != 1 or loads.shape != values.shape:
+        raise MeasurementError("loads and periods must be one-dimensional and of equal length")
+    if np.unique(loads).size < 3:
+        raise MeasurementError("a gain needs periods at three or more distinct loads")
+    if not (np.all(np.isfinite(loads)) and np.all(np.isfinite(values))):
+        raise MeasurementError("loads and periods must be finite numbers")
+    if np.any(loads <= 0) or np.any(values <= 0):
+        raise MeasurementError("loads and periods must be positive")
+    intercept, slope = fit_line(loads, values)
+    if slope <= 0:
+        raise MeasurementError("period must grow with load")
+    return slope, intercept / slope
+
+
+def slope_residual_pct(loads_pf, osc1_periods_s, osc2_periods_s):
+    """Signed gain mismatch R1/R2 - 1 in percent, each R the slope of an oscillator's period
+    against its load."""
+    r1, _ = load_gain(loads_pf, osc1_periods_s)
+    r2, _ = load_gain(loads_pf, osc2_periods_s)
+    return 100.0 * (r1 / r2 - 1.0)
+
+
+def controller_window_open(osc1_first_s, osc1_second_s, osc1_period_s, osc2_first_s):
+    """Instant at which the controller's window opens, on an OSC1 rising edge.
+
+    OSC1 rises first at osc1_first_s and then at osc1_second_s + k * osc1_period_s. OSC2's first
+    rising edge sets a flag that two OSC1 flops carry to the window, so the window opens on the
+    second OSC1 edge after the one that first samples the flag.
+    """
+    values = (osc1_first_s, osc1_second_s, osc1_period_s, osc2_first_s)
+    if any(not isinstance(v, (int, float)) or not math.isfinite(v) for v in values):
+        raise MeasurementError("edge times must be finite numbers")
+    if osc1_period_s <= 0:
+        raise MeasurementError("the OSC1 period must be positive")
+    if not 0 < osc1_first_s < osc1_second_s or osc2_first_s <= 0:
+        raise MeasurementError("OSC1's first edge must come before its second, and both oscillators must start")
+    if osc2_first_s < osc1_first_s:
+        sampling = 1
+    elif osc2_first_s < osc1_second_s:
+        sampling = 2
+    else:
+        sampling = 3 + math.floor((osc2_first_s - osc1_second_s) / osc1_period_s)
+    return osc1_second_s + sampling * osc1_period_s
+
+
 def window_count(open_s, window_periods, osc1_period_s, osc2_edge_s, osc2_period_s):
     """OSC2 rising edges inside a window of whole OSC1 periods that opens at open_s.
 

@@ -38,9 +38,10 @@ WORKERS = 3
 
 # Residual gain mismatch carried by the model: the larger of the 0.5 % bound and the worst residual
 # that the twenty seeds' typical codes leave at the corner. At tt that is the residual_mismatch row's
-# worst, 0.320 %; at slow and fast 2.79 % (design notes, Typical codes at slow and fast).
+# worst, R1/R2 from period slopes, 0.625 % (run F); at slow and fast 2.79 %, read from the square root of
+# the four periods at 8 pF (design notes, Typical codes at slow and fast).
 RESIDUAL_FLOOR = 0.005
-RESIDUAL_AT_CORNER = {"tt": 0.00320, "slow": 0.0279, "fast": 0.0279}
+RESIDUAL_AT_CORNER = {"tt": 0.00625, "slow": 0.0279, "fast": 0.0279}
 
 TABLE_DIR = Path(__file__).resolve().parent
 TRIM_TABLE = TABLE_DIR / "trim_gain_tt.json"

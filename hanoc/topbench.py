@@ -153,7 +153,7 @@ def direct_count(folder, name, capacitance_pf, *, trim, ctrim, m_sel=0, stop_s=5
     return result.count
 
 
-def periods_deck(title, load, *, trim, ctrim, cycles, period_guess_s, span_s=None):
+def periods_deck(title, load, *, trim, ctrim, cycles, period_guess_s, span_s=None, step_s=50e-9):
     """Bias and core with RUN high: mean periods of both oscillators, direct then swapped.
 
     Each oscillator is timed over cycles periods from its second rising edge. With span_s, for loads
@@ -205,22 +205,30 @@ let side = 0
 while side lt 2
   alterparam swap = $&side
   reset
-  tran 50n {stop_s:.6g} 0 50n
+  tran {step_s:.4g} {stop_s:.6g} 0 {step_s:.4g}
   let a1 = 0
   let b1 = 0
   let a2 = 0
   let b2 = 0
+  let f1 = 0
+  let f2 = 0
+  meas tran f1 when v(osc1)=$&half rise=1
+  meas tran f2 when v(osc2)=$&half rise=1
   {timing}
     if side eq 0
       echo "t1_direct = $&p1"
       echo "t2_direct = $&p2"
       echo "edge1_direct = $&a1"
       echo "edge2_direct = $&a2"
+      echo "first1_direct = $&f1"
+      echo "first2_direct = $&f2"
     else
       echo "t1_swapped = $&p1"
       echo "t2_swapped = $&p2"
       echo "edge1_swapped = $&a1"
       echo "edge2_swapped = $&a2"
+      echo "first1_swapped = $&f1"
+      echo "first2_swapped = $&f2"
     end
   else
     echo "error: an oscillator stopped before {shortfall}"
@@ -276,21 +284,33 @@ class Periods:
     edge1_swapped: float
     edge2_direct: float
     edge2_swapped: float
+    first1_direct: float
+    first1_swapped: float
+    first2_direct: float
+    first2_swapped: float
 
     def test_counts(self, window):
-        """nA and nB that the counter reads from these oscillators, its window opening on the
-        OSC1 edge where the periods were first measured."""
-        count_a = measure.window_count(self.edge1_direct, window, self.t1_direct, self.edge2_direct, self.t2_direct)
-        count_b = measure.window_count(self.edge1_swapped, window, self.t1_swapped, self.edge2_swapped, self.t2_swapped)
-        return count_a, count_b
+        """nA and nB that the controller reads from these oscillators, its window opening on the
+        OSC1 edge that its start synchroniser picks after both oscillators leave reset together."""
+        counts = []
+        for side in ("direct", "swapped"):
+            t1, t2 = getattr(self, f"t1_{side}"), getattr(self, f"t2_{side}")
+            open_s = measure.controller_window_open(
+                getattr(self, f"first1_{side}"), getattr(self, f"edge1_{side}"), t1, getattr(self, f"first2_{side}")
+            )
+            counts.append(measure.window_count(open_s, window, t1, getattr(self, f"edge2_{side}"), t2))
+        return tuple(counts)
 
 
-def periods(folder, name, load, *, trim, ctrim, cycles=4, period_guess_s=20e-6, span_s=None):
-    deck = periods_deck(name, load, trim=trim, ctrim=ctrim, cycles=cycles, period_guess_s=period_guess_s, span_s=span_s)
+def periods(folder, name, load, *, trim, ctrim, cycles=4, period_guess_s=20e-6, span_s=None, step_s=50e-9):
+    deck = periods_deck(
+        name, load, trim=trim, ctrim=ctrim, cycles=cycles, period_guess_s=period_guess_s, span_s=span_s, step_s=step_s
+    )
     figures = spice.run(deck, folder, name)
     return Periods(*spice.require(
         figures, "t1_direct", "t1_swapped", "t2_direct", "t2_swapped",
         "edge1_direct", "edge1_swapped", "edge2_direct", "edge2_swapped",
+        "first1_direct", "first1_swapped", "first2_direct", "first2_swapped",
     ))
 
 
@@ -307,15 +327,18 @@ class PeriodCounts:
     kept by code so that a bench can reuse the periods at the codes it ends on.
     """
 
-    def __init__(self, folder, load, window, period_guess_s):
+    def __init__(self, folder, load, window, period_guess_s, step_s=50e-9):
         self.folder = folder
         self.load = load
         self.window = window
         self.period_guess_s = period_guess_s
+        self.step_s = step_s
         self.runs = {}
 
     def __call__(self, trim, ctrim):
         name = f"trim_pass{len(self.runs) + 1}"
-        run = periods(self.folder, name, self.load, trim=trim, ctrim=ctrim, period_guess_s=self.period_guess_s)
+        run = periods(
+            self.folder, name, self.load, trim=trim, ctrim=ctrim, period_guess_s=self.period_guess_s, step_s=self.step_s
+        )
         self.runs[(trim, ctrim)] = run
         return run.test_counts(self.window)

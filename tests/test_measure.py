@@ -148,3 +148,64 @@ def test_window_count_with_an_edge_before_or_after_the_opening():
 def test_window_count_refuses_bad_input(arguments):
     with pytest.raises(measure.MeasurementError):
         measure.window_count(*arguments)
+
+
+def test_load_gain_known_answer():
+    loads = [1.0, 8.0, 30.0]
+    periods = [0.5e-6 * (load + 0.33) for load in loads]
+    gain, offset = measure.load_gain(loads, periods)
+    assert gain == pytest.approx(0.5e-6)
+    assert offset == pytest.approx(0.33)
+
+
+def test_slope_residual_sign_and_order():
+    loads = [1.0, 4.0, 8.0, 30.0]
+    first = [0.5063e-6 * (load + 0.327) for load in loads]
+    second = [0.5e-6 * (load + 0.358) for load in loads]
+    assert measure.slope_residual_pct(loads, first, second) == pytest.approx(1.26)
+    assert measure.slope_residual_pct(loads, second, first) == pytest.approx(100 * (0.5 / 0.5063 - 1))
+
+
+def test_slope_residual_ignores_equal_offsets_only():
+    # periods equal near 7 pF, gains 0.6 % apart: the mismatch is the slopes', not the periods'
+    loads = [1.0, 8.0, 30.0]
+    first = [0.503e-6 * (load + 0.30) for load in loads]
+    second = [0.5e-6 * (load + 0.30 + 7.3 * 0.006) for load in loads]
+    assert measure.slope_residual_pct(loads, first, second) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize(
+    "loads, periods",
+    [
+        ([1.0, 30.0], [0.6e-6, 15e-6]),
+        ([1.0, 8.0, 8.0], [0.6e-6, 4e-6, 4e-6]),
+        ([1.0, 8.0, 30.0], [0.6e-6, 4e-6]),
+        ([1.0, 8.0, 30.0], [0.6e-6, float("nan"), 15e-6]),
+        ([1.0, 8.0, 30.0], [0.6e-6, -4e-6, 15e-6]),
+        ([1.0, 8.0, 30.0], [15e-6, 4e-6, 0.6e-6]),
+    ],
+)
+def test_load_gain_refuses_garbled_input(loads, periods):
+    with pytest.raises(MeasurementError):
+        measure.load_gain(loads, periods)
+
+
+def test_controller_window_open_known_answers():
+    # OSC1 rises at 1, 5, 9, 13 ... us
+    # OSC2 first before OSC1's first edge: sampled at the first, window on the third
+    assert measure.controller_window_open(1e-6, 5e-6, 4e-6, 0.5e-6) == pytest.approx(9e-6)
+    # between the first and second: sampled at the second, window on the fourth
+    assert measure.controller_window_open(1e-6, 5e-6, 4e-6, 3e-6) == pytest.approx(13e-6)
+    # later: sampled at the first edge after it, window two edges on
+    assert measure.controller_window_open(1e-6, 5e-6, 4e-6, 10e-6) == pytest.approx(21e-6)
+    # twice the period moves the later case by two periods
+    assert measure.controller_window_open(1e-6, 5e-6, 8e-6, 10e-6) == pytest.approx(29e-6)
+
+
+@pytest.mark.parametrize(
+    "values",
+    [(5e-6, 1e-6, 4e-6, 3e-6), (1e-6, 5e-6, 0.0, 3e-6), (1e-6, 5e-6, 4e-6, 0.0), (1e-6, float("nan"), 4e-6, 3e-6)],
+)
+def test_controller_window_open_refuses_garbled_edges(values):
+    with pytest.raises(MeasurementError):
+        measure.controller_window_open(*values)

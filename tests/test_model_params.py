@@ -61,8 +61,11 @@ def test_cref_table_is_scaled_to_the_measured_code():
     assert table[0] / table[31] == pytest.approx(shape[0] / shape[31])
 
 
-def test_residual_gain_takes_the_larger():
+def test_residual_gain_takes_the_larger(monkeypatch):
+    monkeypatch.setitem(model_params.RESIDUAL_AT_CORNER, "tt", 0.0032)
     assert model_params.residual_gain("tt") == 0.005
+    monkeypatch.setitem(model_params.RESIDUAL_AT_CORNER, "tt", 0.0061)
+    assert model_params.residual_gain("tt") == pytest.approx(0.0061)
     assert model_params.residual_gain("slow") == pytest.approx(0.0279)
     with pytest.raises(ParameterError):
         model_params.residual_gain("cross_a")

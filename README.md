@@ -37,7 +37,10 @@ the real-number model (rtl/hanoc_model.sv) with its parameters measured on the e
 corner by the same bench (`make model` and `make agree` with MODEL_CORNER=tt, slow or fast, which run
 benches/long.toml outside CI, because in CI they took it from 30 to 101 minutes), and the
 logic rows from the controller's RTL in Icarus and its routed netlist, all on the work that followed
-run E (commit cac02b0 and the changes committed after it). The pending list (signoff/pending) holds
+run E (commit cac02b0 and the changes committed after it). Run F gives the residual_mismatch and testmode_load_agnostic
+figures: `signoff sim signoff/hanoc.toml trim --corner tt --samples 20` and `... testmode --corner tt`
+on the circuit of commit 357ce13 with the benches of the change that follows it, whose test counts
+open their window as the controller does. In run F the convert bench still counts 78 at tt. The pending list (signoff/pending) holds
 every row that is not met, and CI prints it.
 
 | row | limit | tt | slow | fast | view |
@@ -46,12 +49,12 @@ every row that is not met, and CI prints it.
 | count_20p: the same at every corner | 75 to 85 | 78 | 78 | 78 | extracted |
 | zero_cap_period: zero-load period over T(8 pF) | at most 5 % | 4.13 | 4.98 | 3.98 | extracted |
 | zero_cap_period (core alone): the same, core configuration | at most 5 % | 4.13 | 4.98 | 3.98 | extracted |
-| residual_mismatch: worst of 20 seeds after trim | at most 0.5 % | 0.320 | | | extracted |
+| residual_mismatch: worst of 20 seeds after trim, R1/R2 from period slopes (pending) | at most 0.5 % | 0.625 %, not met | | | extracted |
 | oscillator_startup: later oscillator after 1.4 V | at most 50 us | 24.8 | 26.4 | 19.8 | extracted |
 | bias_startup: bias current to 90 % after 1.4 V | at most 50 us | 0 | 0 | 0 | extracted |
 | power: converting 30 pF, analog part | at most 50 uW | 47.0 |  |  | extracted |
 | switchbox_ron: project row, 0 to 0.55 V | at most 2000 ohm |  | 1544 |  | extracted |
-| testmode_load_agnostic: project row, M = 64 | at most 1 step | 0.210 |  |  | extracted |
+| testmode_load_agnostic: project row, M = 64 | at most 1 step | 0.105 (run F) |  |  | extracted |
 | linearity_inl: project row, rms after the best line | at most 20 fF | 2.28 | 19.0 | 3.98 | extracted |
 | supply_reading_shift: project row, 1.4 against 1.95 V | at most 50 fF | 78.8, not met (pending) |  |  | extracted |
 | open_sensor_count: project row, swapped count over 12 M | at least 1.5 | 2.36 | 2.36 | 2.21 | extracted |
@@ -64,8 +67,11 @@ every row that is not met, and CI prints it.
 | flow_route, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 79.8 ns, 0.209 ns | | | routed, slow and fast Liberty |
 
 Two rows are met with little margin: the zero-load period at slow (4.98 % against 5) and the
-linearity at slow (19.0 fF against 20). The residual mismatch reads 0.320 % at worst (seed 13). The
-supply shift is not met: the reading follows the zero-load offset, which the comparator's trip
+linearity at slow (19.0 fF against 20). The residual mismatch is not met: R1/R2, each R the slope
+of an oscillator's period against its load at 1, 8 and 30 pF, reads 0.625 % at worst after the
+tester's codes (seed 12; trim bench on 20 seeds at tt, run F on the circuit of commit 357ce13, extracted), because
+the two oscillators' zero-load offsets differ and the trim near 7 pF turns that difference into gain
+(design notes, Gain mismatch after the trim, from period slopes). The supply shift is not met: the reading follows the zero-load offset, which the comparator's trip
 delay moves with the supply (design notes, Supply shift on the drawn core).
 
 The model reads ENOB from 146 conversions at M = 256. A conversion below CREF runs swapped and is
