@@ -278,7 +278,7 @@ Gain mismatch after the trim, from period slopes
    worst on the 20 seeds at tt, seed 12, and four seeds above 0.5 % (run F: ``signoff sim
    signoff/hanoc.toml trim --corner tt --samples 20`` on the circuit of commit 357ce13, extracted
    bias and core, 65 minutes of eight cores). Seed 12 reads TRIM 17, 31.0 fF between the offsets
-   and 0.625 %, the figures of the co-simulated trim. The row is open.
+   and 0.625 %. The row is open.
 
    R1/R2 - 1 has a mean of +0.31 % and a sigma of 0.20 % over the seeds. It splits into the
    residual that the trim leaves at its own load, the square root at 8 pF against CREF at CTRIM 0
@@ -726,11 +726,11 @@ Test counts opened on the wrong OSC1 edge
    the window opens on the second OSC1 edge after the one that first samples the flag. Both
    oscillators leave reset together, so that edge sits at a fixed phase of OSC2, and a count can
    differ by one with the other rule. On the extracted core at tt, seed 12 at TRIM 16 read nA = 310
-   and nB = 211 with the old rule, so the procedure kept TRIM 16, where the co-simulated controller
-   reads 310 and 210 and the procedure picks TRIM 17. The arithmetic now follows the controller's
-   rule (hanoc.measure.controller_window_open) from each oscillator's first edge, and reads 310 and
-   210 at TRIM 16 and 311 and 211 at TRIM 17, the co-simulated pairs (``build/explore/pass.py``, a
-   scratch script around ``hanoc.topbench.periods``, not kept).
+   and nB = 211 with the old rule, so the procedure kept TRIM 16. The arithmetic now follows the
+   controller's rule in rtl/hanoc_ctrl.sv (hanoc.measure.controller_window_open) from each
+   oscillator's first edge, and reads 310 and 210 at TRIM 16, so the procedure picks TRIM 17, and
+   311 and 211 at TRIM 17 (a scratch script around ``hanoc.topbench.periods``, not kept). The
+   co-simulated test mode (``make convert-cosim``) has not been rerun on this seed.
 
 Residual read at the trim load
    The trim bench read the residual as the square root of T1d T1s / (T2d T2s) with the 8 pF
