@@ -327,18 +327,15 @@ class PeriodCounts:
     kept by code so that a bench can reuse the periods at the codes it ends on.
     """
 
-    def __init__(self, folder, load, window, period_guess_s, step_s=50e-9):
+    def __init__(self, folder, load, window, period_guess_s):
         self.folder = folder
         self.load = load
         self.window = window
         self.period_guess_s = period_guess_s
-        self.step_s = step_s
         self.runs = {}
 
     def __call__(self, trim, ctrim):
         name = f"trim_pass{len(self.runs) + 1}"
-        run = periods(
-            self.folder, name, self.load, trim=trim, ctrim=ctrim, period_guess_s=self.period_guess_s, step_s=self.step_s
-        )
+        run = periods(self.folder, name, self.load, trim=trim, ctrim=ctrim, period_guess_s=self.period_guess_s)
         self.runs[(trim, ctrim)] = run
         return run.test_counts(self.window)
