@@ -30,9 +30,9 @@ RUN_START_S = 3e-6
 CYCLES = 6
 SMALL_SPAN_S = 8e-6
 
-# Upper bounds of the period, intercept and slope, for the run lengths. At 30 pF tt reads 14.96 us
-# and slow 16.86 us. A corner not listed takes twice the slow bounds.
-PERIOD_GUESS_S = {"tt": (0.3e-6, 0.56e-6), "fast": (0.3e-6, 0.56e-6), "slow": (0.35e-6, 0.65e-6)}
+# Upper bounds of the period, intercept and slope, for the run lengths. At 30 pF slow reads 22.8 us
+# (linearity bench). A corner not listed takes twice the slow bounds.
+PERIOD_GUESS_S = {"tt": (0.45e-6, 0.8e-6), "fast": (0.45e-6, 0.8e-6), "slow": (0.5e-6, 0.93e-6)}
 CREF_GUESS_PF = 8.5
 WORKERS = 3
 
