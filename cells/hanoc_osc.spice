@@ -6,14 +6,14 @@
 * The source carries twice the sink current and never switches off. QB steers it to NODE while
 * charging and Q dumps it to VSS while the always-on sink discharges NODE, so the bias lines see
 * no current step at the edges.
-XMc PC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 4 bias units, with bit 4 about 4.15: slow enough a ramp that the comparator's delay, and its mismatch, stay a small part of c0
+XMc PC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=47.4 l=6 ad=13.746 as=13.746 pd=95.38 ps=95.38 $ 3.95 bias units, with bit 4 about 4.15: slow enough a ramp that the comparator's delay, and its mismatch, stay a small part of c0
 XMcc PD VSS PC VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, long enough to hold PC while PD swings
 XMsc PD QB NODE VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ passes 3 uA at VH with 1.4 V on the gate
 XMsd PD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, PD may sit at VSS
 
 * trim gate
 XMtd VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same W as bit 3, sets VBT for about 8 LSB
-XMtn VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 55 nA: a step near 0.2 % of g, so that rounding leaves about 0.1 %, and the bank still spans 3.8 sigma of the gain mismatch each side; long for matching
+XMtn VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.8 l=16 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ about 75 nA: a step near 0.27 % of g, finer than one count of nB at M = 256, while the bank spans 3.8 sigma of the gain mismatch each side; long for matching
 
 * trim bits
 * Each bit is one device of its own, sized from simulation because narrow PMOS here carry far more
