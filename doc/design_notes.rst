@@ -318,16 +318,80 @@ Gain mismatch after the trim, from period slopes
         - -0.8 to +0.2 fF
 
    c0 follows the comparator's currents at about 1 fF for every 1 % (XMcn sets them all through
-   VBPC) and the first stage's ratio of cross-coupled to diode load. The devices that matter most
-   under mismatch are those with a large change here and a small area: both stages' loads (W 0.42
-   to 0.84, L 0.5 and 1) and XMcp. Making them match better without slowing the comparator is the
-   way we will try first, because the zero-load period at slow (4.98 % against 5) leaves no room
-   for a slower one and the analog power at tt (47.0 uW against 50) little for more current. A
-   first look, XMx at W 0.42 (a load ratio of 0.5 in place of 0.8) with no other change, moved
-   seed 12's offset difference from 21.7 to 25.7 fF and seed 13's from -7.6 to +1.7 fF, from
-   periods at 1 and 8 pF at TRIM 16 only. The bench's three loads at each seed's own codes put
-   those two seeds at 31.0 and 15.5 fF, so a look without the 30 pF point decides nothing. No
-   attempt on the circuit has been judged on the row's figure yet.
+   VBPC) and the first stage's ratio of cross-coupled to diode load.
+
+   A look at single devices decided nothing. On the schematic without mismatch, a gate source of
+   one sigma of the kit's threshold mismatch on each of 42 comparator and logic devices in turn
+   moved c0, read from OSC1's periods at 1, 8 and 30 pF at a 5 ns step limit, by -0.9 to +9.3 fF,
+   most by 2 to 7 fF. The same run with the sources at 0 V moved it by up to 2.5 fF, so no device
+   stands out of that floor. At a 20 ns limit the 0 V sources alone moved c0 by up to 25 fF: c0
+   from periods needs a step of 5 ns or less. A first proxy also kept CREF at CTRIM 15 at the 8 pF
+   point, where the two oscillators run at one frequency and pull each other (the trim bench keeps
+   CTRIM 0 there for that reason), and its offsets moved at random between device variants. Both
+   were scratch scripts around ``hanoc.topbench.periods_deck``, not kept.
+
+   Attempt 1, a slower ramp. c0 carries the trip delay as td I/dV, with I the charging current and
+   dV the swing, so at one comparator the offsets and their difference scale with I. The
+   oscillator now charges at 0.7 of its former current: the source XMc from W 67.2 to 48 and the
+   sink XMk from W 30 to 21, so the sink stays at half the source. Every comparator current rises
+   by a tenth (XMcn from W 20 to 22), which shortens td. The TRIM step is halved (XMtn from W 11.6
+   to 5), so that rounding leaves about 0.1 % of g in place of 0.2 %. c0 at tt went from 0.349 to
+   0.277 pF (``make cref-table``), so about 0.24 pF of it was delay. The bank now reaches -3.6 to
+   +3.05 % of g in steps of 0.09 to 0.27 % (``make trim-table``), which trims g from -2.95 to
+   +3.7 % before the trim, 4.0 sigma of run F's 0.73 % on the short side. The periods are 1.45 times
+   longer, and every bench's period guess and run length grew with them. Before CI, single runs on
+   the extracted blocks read the zero-load period at slow 4.14 % (was 4.98), the linearity at slow
+   14.6 fF (was 19.0), the oscillator start-up at slow 43.3 us (was 26.4, against 50) and the
+   analog power at tt 46.2 uW (was 47.0) (``signoff sim signoff/hanoc.toml BENCH --corner C``).
+   The trim bench judged it in run G (``make test`` through .ci/run on a fresh clone at commit
+   3e5c470, 39 minutes on eight cores; README, Results): 0.639 % at worst,
+   seed 9, and two seeds above 0.5 % (seed 7 at 0.512 %). R1/R2 - 1 has a mean of +0.214 % and a
+   sigma of 0.234 %. dc0 reads -19.7 to +25.9 fF, mean +9.3 fF and sigma 10.6 fF, against
+   +5.4 fF without mismatch (the CREF table's intercepts), so the slower ramp cut the offsets'
+   spread by far less than the 0.7 of the current: the trip delay grows as the ramp slows. The
+   residual at the trim load now reads a mean of +0.100 % and a sigma of 0.070 %, positive in all
+   20 seeds: at M = 256 one count of nA or nB moves g by 0.16 or 0.24 %, coarser than the new step,
+   and the second pass, which reads (311, 210) at most codes near the end, steps TRIM up once more.
+   The rest, R1/R2 less that residual, has a sigma of 0.221 %, more than dc0 alone explains
+   (0.134 % a 10 fF); timed over five periods at 30 pF, twelve at 8 pF and 30 us at 1 pF in place
+   of one, four and 10 us, eight of the seeds read within 0.016 % of the bench, so that part is the
+   oscillators' own curvature, not the bench. The slower ramp also moved the other rows (run G
+   against run E): the zero-load period at slow to 4.15 % (was 4.98), the linearity at slow to
+   14.7 fF (was 19.0) but at tt to 4.9 fF (was 2.3) and at fast to 7.4 fF (was 4.0), the start-up
+   at slow to 42.3 us (was 26.4), the supply shift to 67.8 fF (was 78.8) and the power to 46.3 uW
+   (was 47.0). The circuit keeps the slower ramp and the finer step for those margins and for the
+   room that the zero-load period now leaves the comparator; the row stays open.
+
+   In run G each oscillator's three points also leave its own best line by up to 10 fF, most at
+   8 pF (seed 9: OSC2 +9.9 fF there, OSC1 -2.3 fF), and the trim, which equalises the periods near
+   7 pF, carries that difference into R1/R2 as well. It is not the other oscillator pulling this
+   one: with CREF at CTRIM 31 in place of 0 at that point, the periods at 8 pF moved by at most
+   0.008 % on seeds 7, 9, 12 and 14 (a scratch script around ``hanoc.topbench.periods`` on the
+   netlists of run G, not kept).
+
+   Attempt 2, a first stage with less positive feedback: XMx at W 0.5, a load ratio of 0.6 in place
+   of 0.8, so that a mismatch of the loads moves the first stage's pole 1.5 in place of 4 times as
+   much, on top of attempt 1 (``signoff sim signoff/hanoc.toml trim --corner tt --samples 20`` on
+   the circuit of commit 3e5c470 with that change, extracted). It read 0.619 % at worst (seed 7),
+   six seeds above 0.5 %, dc0 with a sigma of 13.6 fF and R1/R2 - 1 with a mean of +0.286 % and a
+   sigma of 0.249 %: worse than attempt 1, so it was not kept.
+
+   Attempt 3, second-stage loads of four times the area: XMe at W 1.68, L 1 and XMy at W 0.84,
+   L 1, the same ratio of 0.5, on top of attempt 1, because at W 0.42, L 0.5 XMy carries a
+   threshold sigma of 16 mV (the kit's mismatch model), the largest in the comparator. The
+   zero-load period at slow read 4.22 % with it. On the trim bench (as for attempt 2) the first 11
+   seeds read up to 0.781 % (seed 7) with three above 0.5 %, and g before the trim spread with a
+   sigma of 2.5 % (-3.51 to +3.79 %): seed 7 needed more than TRIM reaches, and its trim load kept
+   +1.01 %. The run was stopped there and the change not kept; the larger loads made the swing
+   itself, not only the offset, depend on their mismatch.
+
+   Run G's g before the trim had a sigma of 0.97 % (-1.86 to +2.00 %), more than the 0.73 % of the
+   circuit before the slower ramp, and the halved step's bank trims g only from -2.95 %, 3.0 sigma
+   on that side against the 3.8 of the plan. At M = 256 one count of nB moves g by 0.24 %, so a
+   step much finer than that buys little. XMtn went to W 6.8 and XMc to W 47.4, which keeps the
+   charging current at code 16. The table made on that circuit (``make trim-table``) runs from
+   -5.18 % at code 0 to +4.25 % at code 31 in steps of 0.21 to 0.39 %, and trims g from -4.07 to
+   +5.46 %, 4.2 sigma of run G's 0.97 % on the short side.
 
 Linearity on the drawn core
    The drawn core reads 32.9, 40.4 and 35.9 fF rms at tt, slow and fast (linearity bench on the
