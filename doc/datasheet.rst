@@ -81,8 +81,8 @@ refuses any pair whose smaller count is below 150, a count at its limit and code
 
 TRIM trims any gain mismatch g from -4.07 to +5.46 % before the trim, in steps of 0.21 to 0.39 %
 (the table made by ``make trim-table`` on the circuit of commit ed7c0fe, extracted oscillator at tt). Twenty
-mismatch seeds at tt read g with a sigma of 0.97 % before the trim (-1.86 to +2.00 %) and chose codes 8
-to 26 (trim bench, run G, extracted). CTRIM chose code 5 at slow and 25 at fast (convert bench,
+mismatch seeds at tt read g with a sigma of 1.53 % before the trim (-3.56 to +2.57 %) and chose codes 7
+to 30 (trim bench, run H, extracted). CTRIM chose code 5 at slow and 25 at fast (convert bench,
 extracted).
 
 At production test, the trim runs with the 8 pF standard at M = 256 and CTRIM = 0, so the two
@@ -139,11 +139,11 @@ Pins
 Characteristics
 ---------------
 
-Each transistor figure is from the extracted blocks, in run G: ``make test`` through .ci/run on a
-fresh clone at commit 3e5c470 (README, Results). The model figures are from ``make model`` and
+Each transistor figure is from the extracted blocks, in run H: ``make test`` through .ci/run on a
+fresh clone at commit 2d5eaf4 (README, Results). The model figures are from ``make model`` and
 ``make agree`` (benches/long.toml, outside CI) on the circuit before its slower charging ramp
 (commit cac02b0 and the changes committed after it), and have not been rerun on the circuit of run
-G. The logic and flow figures are from ``signoff sim signoff/hanoc.toml BENCH`` on the same RTL; the
+H. The logic and flow figures are from ``signoff sim signoff/hanoc.toml BENCH`` on the same RTL; the
 flow times the routed controller at its own slow and fast Liberty corners. Corners: tt is tt,
 1.8 V, 27 C; slow is ss, 1.4 V, 0 C with high resistors and capacitors; fast is ff, 1.95 V, 70 C
 with low resistors and capacitors.
@@ -158,34 +158,34 @@ with low resistors and capacitors.
      - fast
    * - count_20p_typical: count at 20 pF, M = 32, after trim
      - 76 to 84
-     - 79
+     - 78
      -
      -
    * - count_20p: the same at every corner
      - 75 to 85
-     - 79
+     - 78
      - 78
      - 79
    * - zero_cap_period: zero-load period over T(8 pF)
      - at most 5 %
-     - 3.43
-     - 4.15
-     - 3.30
+     - 3.44
+     - 4.17
+     - 3.31
    * - zero_cap_period (core alone): the same, core configuration
      - at most 5 %
-     - 3.43
-     - 4.15
-     - 3.30
+     - 3.44
+     - 4.17
+     - 3.31
    * - residual_mismatch: worst of 20 seeds after trim, R1/R2 from period slopes
      - at most 0.5 %
-     - 0.639 %, not met
+     - 1.03 %, not met
      -
      -
    * - oscillator_startup: later oscillator after 1.4 V
      - at most 50 us
+     - 29.3
+     - 39.7
      - 31.8
-     - 42.3
-     - 33.9
    * - bias_startup: bias current to 90 % after 1.4 V
      - at most 50 us
      - 0
@@ -193,7 +193,7 @@ with low resistors and capacitors.
      - 0
    * - power: converting 30 pF, analog part
      - at most 50 uW
-     - 46.3
+     - 46.5
      -
      -
    * - switchbox_ron: project row, 0 to 0.55 V
@@ -208,24 +208,24 @@ with low resistors and capacitors.
      -
    * - linearity_inl: project row, rms after the best line
      - at most 20 fF
-     - 4.90
-     - 14.7
-     - 7.37
+     - 4.60
+     - 14.2
+     - 7.22
    * - supply_reading_shift: project row, 1.4 against 1.95 V
      - at most 50 fF
-     - 67.8, not met (pending)
+     - 68.1, not met (pending)
      -
      -
    * - open_sensor_count: project row, swapped count over 12 M
      - at least 1.5
      - 2.69
      - 2.66
-     - 2.50
+     - 2.49
    * - open_sensor_latch: project row, Q and QB both low
      - at most 1 ns
-     - 0.167
+     - 0.166
      - 0.478
-     - 0.143
+     - 0.142
    * - enob: M = 256, 1 to 30 pF (model)
      - at least 7.5 bits
      - 9.25
@@ -272,7 +272,7 @@ extracted bias and core, before it converts. Both oscillators are timed at 1, 3,
 read from both oscillators' periods on it, and the CTRIM table takes the shape of hanoc/cref_tt.json
 scaled to it. The TRIM table takes the shape of hanoc/trim_gain_tt.json scaled to the gains measured
 at codes 0 and 31 at this corner. The residual r is the larger of 0.5 % and the worst that the twenty
-seeds' typical codes leave at that corner: 0.639 % at tt (run G) and 2.79 % at slow and fast (design
+seeds' typical codes leave at that corner: 1.03 % at tt (run H) and 2.79 % at slow and fast (design
 notes, Typical codes at slow and fast; on the circuit before its slower ramp, not rerun). The model figures below were made with r = 0.5 % at tt and
 have not been rerun since.
 
@@ -361,14 +361,14 @@ shows at fast with 1 pF. The worst setup slack is 79.8 ns (slow) and the worst h
      - power
      - source
    * - analog (bias, core, switch box, buffers)
-     - 46.3 uW
-     - power bench, extracted, run G
+     - 46.5 uW
+     - power bench, extracted, run H
    * - controller
      - 6.0 uW
      - flow bench: routed netlist in Icarus on the kit's cell models, one conversion, report_power
        with the tt Liberty, CLK at 1 MHz
    * - total
-     - 52.3 uW
+     - 52.5 uW
      - against the specification's 50 uW, not met (pending list)
 
 The controller's flip-flops (3.3 uW) and clock tree (2.6 uW) take nearly all of its 6.0 uW. The same controller as the kit's standard-cell transistors in ngspice (``make power-ctrl``)
@@ -422,16 +422,17 @@ These rows are not met and stand on the pending list (signoff/pending), with the
      - best figure
      - limit
    * - residual_mismatch, 20 seeds at tt, R1/R2 from period slopes at 1, 8 and 30 pF
-     - 0.639 % (seed 9, run G, extracted); 0.625 % (seed 12, run F) before the slower ramp
+     - 1.03 % (seed 1, run H, extracted) on this circuit; three recorded attempts read 0.62 to at
+       least 0.78 %, the best 0.619 % (a first-stage load ratio of 0.6, not kept)
      - at most 0.5 %
    * - supply_reading_shift, at tt
-     - 67.8 fF (run G, extracted)
+     - 68.1 fF (run H, extracted)
      - at most 50 fF
    * - load_residual, 20 seeds at 1, 8 and 30 pF
      - 0.88 % at 1 pF (seed 12, extracted)
      - at most 0.5 %
    * - power with the controller, at tt
-     - 52.3 uW (46.3 analog, extracted, and 6.0 controller, routed)
+     - 52.5 uW (46.5 analog, extracted, and 6.0 controller, routed)
      - at most 50 uW
    * - zero_cap_period at the crossed condition ss, 1.4 V, 0 C, low passives
      - 5.07 % (OSC2, extracted, ``make crossings``)
@@ -443,18 +444,18 @@ These rows are not met and stand on the pending list (signoff/pending), with the
      - met outside CI (Model, above)
      - judged in CI at every corner
 
-The analog power at tt is 46.3 uW, far above the 30 uW we aim at, because the comparator's
+The analog power at tt is 46.5 uW, far above the 30 uW we aim at, because the comparator's
 first-stage tail and OB's pull-ups were made stronger to hold the zero-load period at slow on the
-drawn core. With the controller's 6.0 uW the total is 52.3 uW, above the specification's 50 uW.
+drawn core. With the controller's 6.0 uW the total is 52.5 uW, above the specification's 50 uW.
 
-The start-up at slow (42.3 us against 50) meets its row with the least margin: the oscillator
+The start-up at slow (39.7 us against 50) meets its row with the least margin: the oscillator
 charges at 0.7 of its earlier current, so that the comparator's delay is a smaller part of the
-zero-load offset, and its periods are 1.45 times longer. The residual mismatch reads 0.639 % at
-worst (seed 9) against 0.5 %. The trim equalises the two oscillators' periods near 7 pF, and under
-mismatch their zero-load offsets differ by 9.3 fF on average (sigma 10.6 fF), which leaves a gain
+zero-load offset, and its periods are 1.45 times longer. The residual mismatch reads 1.03 % at
+worst (seed 1, run H) against 0.5 %. The trim equalises the two oscillators' periods near 7 pF, and under
+mismatch their zero-load offsets differ by 9.8 fF on average (sigma 11.7 fF), which leaves a gain
 difference of about 0.13 % for every 10 fF; the counts at M = 256 leave the gain at the trim load
 0.1 % high on average (design notes, Gain mismatch after the trim, from period slopes).
-The supply shift at tt (67.8 fF against 50) does not meet its row (run G). The reading follows the zero-load offset,
+The supply shift at tt (68.1 fF against 50) does not meet its row (run H). The reading follows the zero-load offset,
 which the comparator's trip delay moves with the supply; the pull-down of OB that keeps OSC1
 running under mismatch made that move larger (design notes, Supply shift on the drawn core).
 

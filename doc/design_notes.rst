@@ -393,6 +393,18 @@ Gain mismatch after the trim, from period slopes
    -5.18 % at code 0 to +4.25 % at code 31 in steps of 0.21 to 0.39 %, and trims g from -4.07 to
    +5.46 %, 4.2 sigma of run G's 0.97 % on the short side.
 
+   The circuit as kept, attempt 1 with that bank, ran in run H (``make test`` through .ci/run on a
+   fresh clone at commit 2d5eaf4, 42 minutes on eight cores): 1.03 % at worst, seed 1, and three
+   seeds above 0.5 % (seeds 13 and 18 at 0.542 and 0.533 %). R1/R2 - 1 has a mean of +0.241 % and a
+   sigma of 0.271 %; dc0 a mean of +9.8 fF and a sigma of 11.7 fF; g before the trim a sigma of
+   1.53 %, against which the bank's short side holds only 2.7 sigma. Seed 1 alone reads g -3.56 %
+   before the trim (TRIM 30) and dc0 +45.7 fF, so one
+   oscillator of that seed differs in both its swing and its offset, as if its comparator carried
+   hysteresis. The bank change does not touch the comparator: the seeds drew other mismatches on
+   the new netlist, and the worst of 20 moved from 0.639 to 1.03 % with them. The row is not met
+   after three recorded attempts. What is left to try: what makes one comparator's swing and
+   offset move together under mismatch (seed 1 of run H), and T(C)'s own curvature at 8 pF.
+
 Linearity on the drawn core
    The drawn core reads 32.9, 40.4 and 35.9 fF rms at tt, slow and fast (linearity bench on the
    extracted bias, core and switch box), where the schematic of the same circuit reads about half.

@@ -371,7 +371,8 @@ detectors, and the entries after it).
      - medium
      - Bit 4 is L 4.35, so the carry step is one step. With the slower charging ramp, XMtn is W 6.8
        and the table (hanoc/trim_gain_tt.json) trims g from -4.07 to +5.46 %, 4.2 sigma on the short
-       side against the 0.97 % of run G's 20 seeds, whose codes (8 to 26) lay inside both ends. The
+       side against the 0.97 % of run G's 20 seeds but 2.7 sigma against run H's 1.53 %, short of the
+       3.8 asked; every seed of both runs lay inside, run H's seed 1 at code 30 (signoff/pending). The
        reach is not centred on code 16, because the bank trims the charging half only (design notes,
        TRIM's reach, and Gain mismatch after the trim, from period slopes).
      - ``trim`` bench, 20 seeds (row residual_mismatch), and hanoc/trim_gain_tt.json
@@ -392,5 +393,5 @@ detectors, and the entries after it).
      - Residual read at the trim load; from period slopes seed 12 reads 0.625 % (run F).
      - high
      - Bench reads abs(R1/R2 - 1) over 1, 8 and 30 pF. Three circuit attempts read 0.62 to
-       0.78 %; open.
+       0.78 %; the kept circuit 1.03 % (run H); open.
      - ``trim`` bench, signoff/pending

@@ -38,11 +38,11 @@ WORKERS = 3
 
 # Residual gain mismatch carried by the model: the larger of the 0.5 % bound and the worst residual
 # that the twenty seeds' typical codes leave at the corner. At tt that is the residual_mismatch row's
-# worst, R1/R2 from period slopes, 0.639 % (run G); at slow and fast 2.79 %, read from the square root of
+# worst, R1/R2 from period slopes, 1.03 % (run H); at slow and fast 2.79 %, read from the square root of
 # the four periods at 8 pF on the circuit before its slower ramp (design notes, Typical codes at slow
 # and fast), not rerun since.
 RESIDUAL_FLOOR = 0.005
-RESIDUAL_AT_CORNER = {"tt": 0.00639, "slow": 0.0279, "fast": 0.0279}
+RESIDUAL_AT_CORNER = {"tt": 0.0103, "slow": 0.0279, "fast": 0.0279}
 
 TABLE_DIR = Path(__file__).resolve().parent
 TRIM_TABLE = TABLE_DIR / "trim_gain_tt.json"
