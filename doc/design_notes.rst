@@ -344,8 +344,7 @@ Gain mismatch after the trim, from period slopes
    14.6 fF (was 19.0), the oscillator start-up at slow 43.3 us (was 26.4, against 50) and the
    analog power at tt 46.2 uW (was 47.0) (``signoff sim signoff/hanoc.toml BENCH --corner C``).
    The trim bench judged it in run G (``make test`` through .ci/run on a fresh clone at commit
-   3e5c470, 39 minutes on eight cores; README, Results): 0.639 % at worst,
-   seed 9, and two seeds above 0.5 % (seed 7 at 0.512 %). R1/R2 - 1 has a mean of +0.214 % and a
+   3e5c470, 39 minutes on eight cores): 0.639 % at worst, seed 9, and two seeds above 0.5 % (seed 7 at 0.512 %). R1/R2 - 1 has a mean of +0.214 % and a
    sigma of 0.234 %. dc0 reads -19.7 to +25.9 fF, mean +9.3 fF and sigma 10.6 fF, against
    +5.4 fF without mismatch (the CREF table's intercepts), so the slower ramp cut the offsets'
    spread by far less than the 0.7 of the current: the trip delay grows as the ramp slows. The
@@ -398,8 +397,7 @@ Gain mismatch after the trim, from period slopes
    seeds above 0.5 % (seeds 13 and 18 at 0.542 and 0.533 %). R1/R2 - 1 has a mean of +0.241 % and a
    sigma of 0.271 %; dc0 a mean of +9.8 fF and a sigma of 11.7 fF; g before the trim a sigma of
    1.53 %, against which the bank's short side holds only 2.7 sigma. Seed 1 alone reads g -3.56 %
-   before the trim (TRIM 30) and dc0 +45.7 fF, so one
-   oscillator of that seed differs in both its swing and its offset, as if its comparator carried
+   before the trim (TRIM 30) and dc0 +45.7 fF, so one oscillator of that seed differs in both its swing and its offset, as if its comparator carried
    hysteresis. The bank change does not touch the comparator: the seeds drew other mismatches on
    the new netlist, and the worst of 20 moved from 0.639 to 1.03 % with them. The row is not met
    after three recorded attempts. What is left to try: what makes one comparator's swing and
