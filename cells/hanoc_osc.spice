@@ -13,7 +13,7 @@ XMsd PD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 
 * trim gate
 XMtd VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same W as bit 3, sets VBT for about 8 LSB
-XMtn VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.8 l=16 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ about 75 nA: a step near 0.27 % of g, finer than one count of nB at M = 256, while the bank spans 3.8 sigma of the gain mismatch each side; long for matching
+XMtn VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.8 l=16 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ about 75 nA: steps of 0.21 to 0.39 % of g, near one count of nB at M = 256; the bank trims g from -4.07 to +5.46 %; long for matching
 
 * trim bits
 * Each bit is one device of its own, sized from simulation because narrow PMOS here carry far more
