@@ -10,7 +10,7 @@ from hanoc import measure, spice, tester, topbench  # noqa: E402
 STANDARD_PF = 8.0
 TRIM_WINDOW = 256
 # slowest period with the standard at each corner, with margin; the run length follows from it
-PERIOD_GUESS_S = {"fast": 6.6e-6, "tt": 7e-6, "slow": 8e-6}
+PERIOD_GUESS_S = {"fast": 4.6e-6, "tt": 4.8e-6, "slow": 5.5e-6}
 
 
 def main():

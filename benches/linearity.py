@@ -14,8 +14,8 @@ RUN_S = 3e-6
 SKIPPED_PERIODS = 3
 MIN_PERIODS = 6
 # longest period at any corner, with margin; each run holds twelve of them after RUN rises
-PERIOD_PER_PF_S = 0.9e-6
-PERIOD_AT_ZERO_S = 0.4e-6
+PERIOD_PER_PF_S = 0.65e-6
+PERIOD_AT_ZERO_S = 0.3e-6
 RUN_PERIODS = 12
 # Each load is its own ngspice run, four at a time, so that the bench is not the last to finish.
 WORKERS = 4

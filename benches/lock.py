@@ -16,8 +16,8 @@ RUN_S = 3e-6
 # The first period runs from VSS and the three after it still settle.
 FIRST_EDGE = 4
 PROBE_PERIODS = 4
-# bounds the period at CREF's value at every corner (about 10 us at slow), for the probe run alone
-PROBE_PERIOD_BOUND_S = 14e-6
+# bounds the period at CREF's value at every corner (7.2 us at slow), for the probe run alone
+PROBE_PERIOD_BOUND_S = 10e-6
 MAX_JOBS = 4
 
 

@@ -54,7 +54,7 @@ while side < 2
     alterparam cx = $&cfarad
     reset
     * RUN rises at 3 us and the first period starts from VSS, so we time rising edges 3 to 7
-    let tstop = 4u + 7*(1.15u*c + 0.55u)
+    let tstop = 4u + 7*(0.8u*c + 0.4u)
     tran 50n $&tstop 0 50n
     let tfirst = 0
     let tlast = 0

@@ -29,8 +29,8 @@ Rrun run_src run 1k
 .control
 save v(osc1) v(osc2) v(xcore.xosc1.q) v(xcore.xosc1.qb) v(xcore.xosc2.q) v(xcore.xosc2.qb)
 * RUN rises at 3 us. OSC1 carries CREF, and the post script needs its first seven periods, which
-* take about 50 us at the slow corner. OSC2 runs near 140 ns, so every microsecond here is costly.
-tran 50n 60u 0 50n
+* take about 36 us at the slow corner. OSC2 runs near 100 ns, so every microsecond here is costly.
+tran 50n 46u 0 50n
 wrdata open_sensor_osc1.txt v(osc1) v(xcore.xosc1.q) v(xcore.xosc1.qb)
 wrdata open_sensor_osc2.txt v(osc2) v(xcore.xosc2.q) v(xcore.xosc2.qb)
 .endc

@@ -58,7 +58,7 @@ while k < 5
   alterparam cx = $&cfarad
   reset
   if k < 2
-    let guess = 1.85u*c + 0.55u
+    let guess = 1.3u*c + 0.4u
   else
     let guess = 1.15*(periods[1] + (c - loads[1])*(periods[1] - periods[0])/(loads[1] - loads[0]))
   end

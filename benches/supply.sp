@@ -63,7 +63,7 @@ while s < 2
     alterparam cx = $&cfarad
     alterparam swap = $&swapped
     reset
-    let tstop = 3u + 12*0.85u*slowest
+    let tstop = 3u + 12*0.6u*slowest
     tran 10n $&tstop 0 10n
     wrdata supply_{$&index}.txt v(osc1) v(osc2)
     echo "$&index $&level $&c $&swapped" >> supply_runs.txt

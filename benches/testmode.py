@@ -11,7 +11,7 @@ from hanoc import measure, spice, topbench  # noqa: E402
 WINDOW_SELECT = 1
 CODE = 16
 # slowest period in each run at tt, with margin; the run length follows from it
-PERIOD_GUESS_S = {4.0: 7e-6, 16.0: 13.5e-6}
+PERIOD_GUESS_S = {4.0: 4.8e-6, 16.0: 9.5e-6}
 
 
 def gain_and_step(count_a, count_b, window):

@@ -18,16 +18,16 @@ from hanoc import measure, spice, tester, topbench  # noqa: E402
 STANDARD_PF = 8.0
 WINDOW = 256
 # slowest period at tt in each run, with margin; the run length follows from it
-PERIOD_GUESS_S = 7e-6
+PERIOD_GUESS_S = 4.8e-6
 
 # Loads for each oscillator's gain: slowest period in the run, and how its periods are timed.
 # At 1 pF one oscillator runs seven times faster than the other and its first periods run long
 # while the bias settles, so it is timed late over 10 us. At 8 and 30 pF the periods from the
 # second rising edge on hold within 0.04 %.
 LOADS = {
-    1.0: {"period_guess_s": 7e-6, "span_s": 10e-6},
-    8.0: {"period_guess_s": 7e-6, "cycles": 4},
-    30.0: {"period_guess_s": 24e-6, "cycles": 1},
+    1.0: {"period_guess_s": 5e-6, "span_s": 10e-6},
+    8.0: {"period_guess_s": 4.8e-6, "cycles": 4},
+    30.0: {"period_guess_s": 17e-6, "cycles": 1},
 }
 # The gain needs each period right to 0.05 %, so the load runs limit the step to 10 ns, as the
 # linearity bench does. The test-mode passes keep 50 ns, where Gear steps gave periods within

@@ -6,14 +6,14 @@
 * The source carries twice the sink current and never switches off. QB steers it to NODE while
 * charging and Q dumps it to VSS while the always-on sink discharges NODE, so the bias lines see
 * no current step at the edges.
-XMc PC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=47.4 l=6 ad=13.746 as=13.746 pd=95.38 ps=95.38 $ 3.95 bias units, with bit 4 about 4.15: slow enough a ramp that the comparator's delay, and its mismatch, stay a small part of c0
+XMc PC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=67.2 l=6 ad=19.488 as=19.488 pd=135.02 ps=135.02 $ 5.6 bias units; with bit 4 as much as 5.8 units, three 20 pF periods at the slow corner under 50 us
 XMcc PD VSS PC VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, long enough to hold PC while PD swings
 XMsc PD QB NODE VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ passes 3 uA at VH with 1.4 V on the gate
 XMsd PD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, PD may sit at VSS
 
 * trim gate
 XMtd VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same W as bit 3, sets VBT for about 8 LSB
-XMtn VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.8 l=16 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ about 75 nA: steps of 0.21 to 0.39 % of g, near one count of nB at M = 256; the bank trims g from -4.07 to +5.46 %; long for matching
+XMtn VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.6 l=16 ad=3.364 as=3.364 pd=23.78 ps=23.78 $ about 125 nA: steps of 0.3 to 0.6 % of g, and the bank trims g from -5.65 to +8.2 %; long for matching
 
 * trim bits
 * Each bit is one device of its own, sized from simulation because narrow PMOS here carry far more
@@ -36,8 +36,8 @@ XMs4 TD4 TRIM4 PD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * other oscillator. VBNL has no capacitor. With 0.5 pF on it, the step that each reversal couples
 * in took a good part of a 1 pF period to settle, which bent T(C) by 3 fF rms.
 XMvp VBNL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ bias unit
-XMvd VBNL VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one bias unit into 10/21 of the sink, same length
-XMk NODE VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=2 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ half the source current; long, because at L 0.5 its mismatch added 1.5 % rms to g
+XMvd VBNL VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a third of the sink, same length
+XMk NODE VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ half the source current; long, because at L 0.5 its mismatch added 1.5 % rms to g
 
 * hold switch
 XMh NODE RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamps 30 pF through 200 ohm well within 1 us
@@ -76,7 +76,7 @@ XCl VL VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, as XCh
 * The comparator's tails and output load swing their drains at every edge. They take their gate
 * from a local copy of VBP, made from VBN, so that those edges stay off the shared VBP that sets
 * both oscillators' charging currents.
-XMcn VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 0.55 of a VBN unit, which sets every comparator current: a shorter trip delay, so less of it to differ between the oscillators; long so that VBPC holds as VDD moves
+XMcn VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half a VBN unit, long so that VBPC holds as VDD moves
 XMcp VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half a bias unit as a diode
 XCcp VBPC VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF against the comparator edges
 

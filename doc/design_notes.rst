@@ -278,7 +278,8 @@ Gain mismatch after the trim, from period slopes
    worst on the 20 seeds at tt, seed 12, and four seeds above 0.5 % (run F: ``signoff sim
    signoff/hanoc.toml trim --corner tt --samples 20`` on the circuit of commit 357ce13, extracted
    bias and core, 65 minutes of eight cores). Seed 12 reads TRIM 17, 31.0 fF between the offsets
-   and 0.625 %. The row is open.
+   and 0.625 %. This is the circuit that ships. Three recorded attempts on it, below, read 0.619
+   to 1.03 % and were not kept, so the row stands unmet at 0.625 %.
 
    R1/R2 - 1 has a mean of +0.31 % and a sigma of 0.20 % over the seeds. It splits into the
    residual that the trim leaves at its own load, the square root at 8 pF against CREF at CTRIM 0
@@ -332,14 +333,14 @@ Gain mismatch after the trim, from period slopes
 
    Attempt 1, a slower ramp. c0 carries the trip delay as td I/dV, with I the charging current and
    dV the swing, so at one comparator the offsets and their difference scale with I. The
-   oscillator now charges at 0.7 of its former current: the source XMc from W 67.2 to 48 and the
-   sink XMk from W 30 to 21, so the sink stays at half the source. Every comparator current rises
-   by a tenth (XMcn from W 20 to 22), which shortens td. The TRIM step is halved (XMtn from W 11.6
-   to 5), so that rounding leaves about 0.1 % of g in place of 0.2 %. c0 at tt went from 0.349 to
-   0.277 pF (``make cref-table``), so about 0.24 pF of it was delay. The bank now reaches -3.6 to
+   oscillator charged at 0.7 of its former current: the source XMc from W 67.2 to 48 and the
+   sink XMk from W 30 to 21, so the sink stayed at half the source. Every comparator current rose
+   by a tenth (XMcn from W 20 to 22), which shortens td. The TRIM step was halved (XMtn from W 11.6
+   to 5), so that rounding left about 0.1 % of g in place of 0.2 %. c0 at tt went from 0.349 to
+   0.277 pF (``make cref-table``), so about 0.24 pF of it was delay. The bank reached -3.6 to
    +3.05 % of g in steps of 0.09 to 0.27 % (``make trim-table``), which trims g from -2.95 to
-   +3.7 % before the trim, 4.0 sigma of run F's 0.73 % on the short side. The periods are 1.45 times
-   longer, and every bench's period guess and run length grew with them. Before CI, single runs on
+   +3.7 % before the trim, 4.0 sigma of run F's 0.73 % on the short side. The periods were 1.45
+   times longer, and every bench's period guess and run length grew with them. Before CI, single runs on
    the extracted blocks read the zero-load period at slow 4.14 % (was 4.98), the linearity at slow
    14.6 fF (was 19.0), the oscillator start-up at slow 43.3 us (was 26.4, against 50) and the
    analog power at tt 46.2 uW (was 47.0) (``signoff sim signoff/hanoc.toml BENCH --corner C``).
@@ -348,7 +349,7 @@ Gain mismatch after the trim, from period slopes
    sigma of 0.234 %. dc0 reads -19.7 to +25.9 fF, mean +9.3 fF and sigma 10.6 fF, against
    +5.4 fF without mismatch (the CREF table's intercepts), so the slower ramp cut the offsets'
    spread by far less than the 0.7 of the current: the trip delay grows as the ramp slows. The
-   residual at the trim load now reads a mean of +0.100 % and a sigma of 0.070 %, positive in all
+   residual at the trim load read a mean of +0.100 % and a sigma of 0.070 %, positive in all
    20 seeds: at M = 256 one count of nA or nB moves g by 0.16 or 0.24 %, coarser than the new step,
    and the second pass, which reads (311, 210) at most codes near the end, steps TRIM up once more.
    The rest, R1/R2 less that residual, has a sigma of 0.221 %, more than dc0 alone explains
@@ -358,8 +359,8 @@ Gain mismatch after the trim, from period slopes
    against run E): the zero-load period at slow to 4.15 % (was 4.98), the linearity at slow to
    14.7 fF (was 19.0) but at tt to 4.9 fF (was 2.3) and at fast to 7.4 fF (was 4.0), the start-up
    at slow to 42.3 us (was 26.4), the supply shift to 67.8 fF (was 78.8) and the power to 46.3 uW
-   (was 47.0). The circuit keeps the slower ramp and the finer step for those margins and for the
-   room that the zero-load period now leaves the comparator; the row stays open.
+   (was 47.0). The circuit kept the slower ramp and the finer step for those margins and for the
+   room that the zero-load period left the comparator, a choice taken back below.
 
    In run G each oscillator's three points also leave its own best line by up to 10 fF, most at
    8 pF (seed 9: OSC2 +9.9 fF there, OSC1 -2.3 fF), and the trim, which equalises the periods near
@@ -398,10 +399,59 @@ Gain mismatch after the trim, from period slopes
    sigma of 0.271 %; dc0 a mean of +9.8 fF and a sigma of 11.7 fF; g before the trim a sigma of
    1.53 %, against which the bank's short side holds only 2.7 sigma. Seed 1 alone reads g -3.56 %
    before the trim (TRIM 30) and dc0 +45.7 fF, so one oscillator of that seed differs in both its swing and its offset, as if its comparator carried
-   hysteresis. The bank change does not touch the comparator: the seeds drew other mismatches on
-   the new netlist, and the worst of 20 moved from 0.639 to 1.03 % with them. The row is not met
-   after three recorded attempts. What is left to try: what makes one comparator's swing and
-   offset move together under mismatch (seed 1 of run H), and T(C)'s own curvature at 8 pF.
+   hysteresis.
+
+   Failure: the slower ramp was kept on figures from netlists with other draws. Each attempt was
+   judged against the circuit before it by the worst of 20 seeds, but a netlist with other finger
+   counts draws other mismatches for the same seed, so the rise from 0.639 to 1.03 % was put down
+   to a redraw. Held to the same draws, the kept sizes read worse. On run H's extracted netlist,
+   with the draws of seeds 1 and 13 unchanged and only the widths of the circuit before the slower
+   ramp put back on every finger of XMc (W 67.2), XMk (W 30), XMcn (W 20) and XMtn (W 11.6), with
+   that circuit's TRIM and CREF tables, the trim bench (``benches/trim.py`` run by hand on those
+   netlists at tt) reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - seed
+        - sizes
+        - TRIM
+        - g before the trim
+        - R1/R2 - 1
+        - dc0
+      * - 1
+        - kept (as run H)
+        - 30
+        - -3.60 %
+        - +1.03 %
+        - +45.7 fF
+      * - 1
+        - before the slower ramp
+        - 27
+        - -4.16 %
+        - +0.51 %
+        - +16.2 fF
+      * - 13
+        - kept (as run H)
+        - 19
+        - -0.57 %
+        - +0.54 %
+        - +17.3 fF
+      * - 13
+        - before the slower ramp
+        - 16
+        - +0.06 %
+        - +0.02 %
+        - +6.6 fF
+
+   The comparator's trip delay grows as the ramp slows, and so does the part of it that mismatch
+   moves, so the offsets parted further on the seeds that decide the row. Fix: the oscillator
+   before the slower ramp is back, with its TRIM and CREF tables (commit a4ef994). On it the trim
+   bench reads seed 12 at TRIM 17, 31.0 fF and 0.625 % as in run F, and no other seed of 1 to 16
+   above that (``signoff sim signoff/hanoc.toml trim --corner tt --samples 20`` on this circuit,
+   extracted; our time limit on the run stopped it before samples 17 to 20). A circuit change is
+   now judged on the same draws as the circuit it replaces. The row is not met after
+   three recorded attempts and stands at 0.625 %.
 
 Linearity on the drawn core
    The drawn core reads 32.9, 40.4 and 35.9 fF rms at tt, slow and fast (linearity bench on the

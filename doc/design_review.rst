@@ -369,12 +369,12 @@ detectors, and the entries after it).
    * - 21
      - TRIM reaches -4.36 to +5.84 % of g against a sigma of 1.38 %, 3.16 sigma on the short side.
      - medium
-     - Bit 4 is L 4.35, so the carry step is one step. With the slower charging ramp, XMtn is W 6.8
-       and the table (hanoc/trim_gain_tt.json) trims g from -4.07 to +5.46 %, 4.2 sigma on the short
-       side against the 0.97 % of run G's 20 seeds but 2.7 sigma against run H's 1.53 %, short of the
-       3.8 asked; every seed of both runs lay inside, run H's seed 1 at code 30 (signoff/pending). The
-       reach is not centred on code 16, because the bank trims the charging half only (design notes,
-       TRIM's reach, and Gain mismatch after the trim, from period slopes).
+     - Every bit now carries 1.8 times its current (XMtn W 11.6) and bit 4 is L 4.35, so the
+       carry step is one step. The table (hanoc/trim_gain_tt.json) trims g from -5.65 to +8.2 %,
+       4.1 sigma on the short side against run D's 1.35 % and 7.7 sigma against the 0.73 % of the
+       20 seeds on this circuit, whose codes (14 to 19) lie at least 12 codes inside each end. The
+       reach is not centred on code 16, because the bank trims the charging half only. CTRIM chose
+       code 5 at slow and 25 at fast (design notes, TRIM's reach).
      - ``trim`` bench, 20 seeds (row residual_mismatch), and hanoc/trim_gain_tt.json
    * - 22
      - The tester takes a CREF step of CREF(0)/64, 3.6 % too large, which cost a 1 % gain error at tt.
@@ -392,6 +392,6 @@ detectors, and the entries after it).
    * - 24
      - Residual read at the trim load; from period slopes seed 12 reads 0.625 % (run F).
      - high
-     - Bench reads abs(R1/R2 - 1) over 1, 8 and 30 pF. Three circuit attempts read 0.62 to
-       0.78 %; the kept circuit 1.03 % (run H); open.
+     - Three attempts read 0.619 to 1.03 %, none kept; on the same seeds the slower ramp read
+       worse. Unmet.
      - ``trim`` bench, signoff/pending

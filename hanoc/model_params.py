@@ -30,19 +30,18 @@ RUN_START_S = 3e-6
 CYCLES = 6
 SMALL_SPAN_S = 8e-6
 
-# Upper bounds of the period, intercept and slope, for the run lengths. At 30 pF slow reads 22.8 us
-# (linearity bench). A corner not listed takes twice the slow bounds.
-PERIOD_GUESS_S = {"tt": (0.45e-6, 0.8e-6), "fast": (0.45e-6, 0.8e-6), "slow": (0.5e-6, 0.93e-6)}
+# Upper bounds of the period, intercept and slope, for the run lengths. At 30 pF tt reads 14.96 us
+# and slow 16.86 us. A corner not listed takes twice the slow bounds.
+PERIOD_GUESS_S = {"tt": (0.3e-6, 0.56e-6), "fast": (0.3e-6, 0.56e-6), "slow": (0.35e-6, 0.65e-6)}
 CREF_GUESS_PF = 8.5
 WORKERS = 3
 
 # Residual gain mismatch carried by the model: the larger of the 0.5 % bound and the worst residual
 # that the twenty seeds' typical codes leave at the corner. At tt that is the residual_mismatch row's
-# worst, R1/R2 from period slopes, 1.03 % (run H); at slow and fast 2.79 %, read from the square root of
-# the four periods at 8 pF on the circuit before its slower ramp (design notes, Typical codes at slow
-# and fast), not rerun since.
+# worst, R1/R2 from period slopes, 0.625 % (run F); at slow and fast 2.79 %, read from the square root of
+# the four periods at 8 pF (design notes, Typical codes at slow and fast).
 RESIDUAL_FLOOR = 0.005
-RESIDUAL_AT_CORNER = {"tt": 0.0103, "slow": 0.0279, "fast": 0.0279}
+RESIDUAL_AT_CORNER = {"tt": 0.00625, "slow": 0.0279, "fast": 0.0279}
 
 TABLE_DIR = Path(__file__).resolve().parent
 TRIM_TABLE = TABLE_DIR / "trim_gain_tt.json"

@@ -29,57 +29,59 @@ and a Python tester procedure turns its two counts into the TRIM and CTRIM codes
 ## Results
 
 signoff simulates every bench on the drawn and extracted blocks (bias, core and switch box,
-capacitance only), so the transistor figures below are extracted ones. They come from run H: the
+capacitance only), so the transistor figures below are extracted ones. They come from run E: the
 README's test command (`make test`, as CI runs it, through .ci/run with an empty HOME) on a fresh
-clone at commit 2d5eaf4, 42 minutes on 8 cores, which ended in SIGNOFF OPEN for signoff/hanoc.toml
-(every failure on the pending list) and SIGNOFF PASS for signoff/hanoc_core.toml. The model rows
-come from the real-number model (rtl/hanoc_model.sv) with its parameters measured on the extracted
-core at each corner by the same bench (`make model` and `make agree` with MODEL_CORNER=tt, slow or
-fast, which run benches/long.toml outside CI, because in CI they took it from 30 to 101 minutes), on
-the circuit before its slower charging ramp (commit cac02b0 and the changes committed after it);
-they have not been rerun on the circuit of run H. The logic rows come from the
-controller's RTL in Icarus and its routed netlist, which run H did not change. The pending list
-(signoff/pending) holds every row that is not met, and CI prints it.
+clone at commit b1992f3, on 8 cores, which ended in SIGNOFF OPEN for signoff/hanoc.toml (every
+failure on the pending list) and SIGNOFF PASS for signoff/hanoc_core.toml. The model rows come from
+the real-number model (rtl/hanoc_model.sv) with its parameters measured on the extracted core at each
+corner by the same bench (`make model` and `make agree` with MODEL_CORNER=tt, slow or fast, which run
+benches/long.toml outside CI, because in CI they took it from 30 to 101 minutes), and the
+logic rows from the controller's RTL in Icarus and its routed netlist, all on the work that followed
+run E (commit cac02b0 and the changes committed after it). Run F gives the residual_mismatch and testmode_load_agnostic
+figures: `signoff sim signoff/hanoc.toml trim --corner tt --samples 20` and `... testmode --corner tt`
+on the circuit of commit 357ce13 with the benches of the change that follows it, whose test counts
+open their window as the controller does. In run F the convert bench still counts 78 at tt. The pending list (signoff/pending) holds
+every row that is not met, and CI prints it.
 
 | row | limit | tt | slow | fast | view |
 |---|---|---|---|---|---|
 | count_20p_typical: count at 20 pF, M = 32, after trim | 76 to 84 | 78 |  |  | extracted |
-| count_20p: the same at every corner | 75 to 85 | 78 | 78 | 79 | extracted |
-| zero_cap_period: zero-load period over T(8 pF) | at most 5 % | 3.44 | 4.17 | 3.31 | extracted |
-| zero_cap_period (core alone): the same, core configuration | at most 5 % | 3.44 | 4.17 | 3.31 | extracted |
-| residual_mismatch: worst of 20 seeds after trim, R1/R2 from period slopes (pending) | at most 0.5 % | 1.03 %, not met | | | extracted |
-| oscillator_startup: later oscillator after 1.4 V | at most 50 us | 29.3 | 39.7 | 31.8 | extracted |
+| count_20p: the same at every corner | 75 to 85 | 78 | 78 | 78 | extracted |
+| zero_cap_period: zero-load period over T(8 pF) | at most 5 % | 4.13 | 4.98 | 3.98 | extracted |
+| zero_cap_period (core alone): the same, core configuration | at most 5 % | 4.13 | 4.98 | 3.98 | extracted |
+| residual_mismatch: worst of 20 seeds after trim, R1/R2 from period slopes (pending) | at most 0.5 % | 0.625 %, not met | | | extracted |
+| oscillator_startup: later oscillator after 1.4 V | at most 50 us | 24.8 | 26.4 | 19.8 | extracted |
 | bias_startup: bias current to 90 % after 1.4 V | at most 50 us | 0 | 0 | 0 | extracted |
-| power: converting 30 pF, analog part | at most 50 uW | 46.5 |  |  | extracted |
+| power: converting 30 pF, analog part | at most 50 uW | 47.0 |  |  | extracted |
 | switchbox_ron: project row, 0 to 0.55 V | at most 2000 ohm |  | 1544 |  | extracted |
-| testmode_load_agnostic: project row, M = 64 | at most 1 step | 0.293 |  |  | extracted |
-| linearity_inl: project row, rms after the best line | at most 20 fF | 4.60 | 14.2 | 7.22 | extracted |
-| supply_reading_shift: project row, 1.4 against 1.95 V | at most 50 fF | 68.1, not met (pending) |  |  | extracted |
-| open_sensor_count: project row, swapped count over 12 M | at least 1.5 | 2.69 | 2.66 | 2.49 | extracted |
-| open_sensor_latch: project row, Q and QB both low | at most 1 ns | 0.166 | 0.478 | 0.142 | extracted |
-| enob: M = 256, 1 to 30 pF, outside CI (pending), earlier circuit | at least 7.5 bits | 9.25 | 8.43 | 9.18 | model |
+| testmode_load_agnostic: project row, M = 64 | at most 1 step | 0.105 (run F) |  |  | extracted |
+| linearity_inl: project row, rms after the best line | at most 20 fF | 2.28 | 19.0 | 3.98 | extracted |
+| supply_reading_shift: project row, 1.4 against 1.95 V | at most 50 fF | 78.8, not met (pending) |  |  | extracted |
+| open_sensor_count: project row, swapped count over 12 M | at least 1.5 | 2.36 | 2.36 | 2.21 | extracted |
+| open_sensor_latch: project row, Q and QB both low | at most 1 ns | 0.159 | 0.478 | 0.127 | extracted |
+| enob: M = 256, 1 to 30 pF, outside CI (pending) | at least 7.5 bits | 9.25 | 8.43 | 9.18 | model |
 | enob_stretch: the same | at least 8.5 bits (stretch) | 9.25 | 8.43, not met | 9.18 | model |
-| model_agreement: Tx/TREF at 20 pF, model against transistors, outside CI (pending), earlier circuit | at most 1 % | 0.050 | 0.128 | 0.003 | model, extracted |
+| model_agreement: Tx/TREF at 20 pF, model against transistors, outside CI (pending) | at most 1 % | 0.050 | 0.128 | 0.003 | model, extracted |
 | logic_bench: self-checking bench around the model | 0 failures | 0 | | | RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | RTL |
 | flow_route, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 79.8 ns, 0.209 ns | | | routed, slow and fast Liberty |
 
-The start-up at slow (39.7 us against 50) is the row with the least margin. The residual mismatch
-is not met: R1/R2, each R the slope of an oscillator's period against its load at 1, 8 and 30 pF,
-reads 1.03 % at worst after the tester's codes (seed 1; trim bench on 20 seeds at tt, run H,
-extracted; three seeds above 0.5 %), because the two oscillators' zero-load offsets differ and the trim near 7 pF turns that
-difference into gain, and because the counts at M = 256 leave the trim 0.1 % high on average (design
-notes, Gain mismatch after the trim, from period slopes). Three recorded attempts on the circuit
-read 0.62 to at least 0.78 %, and the row stands unmet. The supply shift is not met: the reading
-follows the zero-load offset, which the comparator's trip delay moves with the supply (design notes,
-Supply shift on the drawn core).
+Two rows are met with little margin: the zero-load period at slow (4.98 % against 5) and the
+linearity at slow (19.0 fF against 20). The residual mismatch is not met: R1/R2, each R the slope
+of an oscillator's period against its load at 1, 8 and 30 pF, reads 0.625 % at worst after the
+tester's codes (seed 12; trim bench on 20 seeds at tt, run F on the circuit of commit 357ce13, extracted), because
+the two oscillators' zero-load offsets differ and the trim near 7 pF turns that difference into gain
+(design notes, Gain mismatch after the trim, from period slopes). Three recorded attempts on the
+circuit read 0.619 to 1.03 % and were not kept, so the row stands unmet at 0.625 %. The supply shift is not met: the
+reading follows the zero-load offset, which the comparator's trip delay moves with the supply
+(design notes, Supply shift on the drawn core).
 
 The model reads ENOB from 146 conversions at M = 256. A conversion below CREF runs swapped and is
 mapped onto the direct count scale with the counts of a test-mode conversion run in the field (1 pF,
 M = 1024), which cancels the gain ratio of the two oscillators. With the plain mapping (M²/n) the
 2.79 % residual gain mismatch that the model carries at slow and fast leaves 6.31 and 6.23 bits
-(datasheet, Model). The power row counts the analog part alone (46.5 uW). The routed controller adds
-6.0 uW at CLK 1 MHz (flow bench, tt Liberty), 52.5 uW in all against the specification's 50 uW, which
+(datasheet, Model). The power row counts the analog part alone (47.0 uW). The routed controller adds
+6.0 uW at CLK 1 MHz (flow bench, tt Liberty), 53.0 uW in all against the specification's 50 uW, which
 is on the pending list.
 
 The trim's load independence (row load_residual of benches/long.toml) runs outside CI as
