@@ -386,18 +386,18 @@ Gain mismatch after the trim, from period slopes
    itself, not only the offset, depend on their mismatch.
 
    Run G's g before the trim had a sigma of 0.97 % (-1.86 to +2.00 %), more than the 0.73 % of the
-   circuit before the slower ramp, and the halved step's bank trims g only from -2.95 %, 3.0 sigma
+   circuit before the slower ramp, and the halved step's bank trimmed g only from -2.95 %, 3.0 sigma
    on that side against the 3.8 of the plan. At M = 256 one count of nB moves g by 0.24 %, so a
    step much finer than that buys little. XMtn went to W 6.8 and XMc to W 47.4, which keeps the
-   charging current at code 16. The table made on that circuit (``make trim-table``) runs from
-   -5.18 % at code 0 to +4.25 % at code 31 in steps of 0.21 to 0.39 %, and trims g from -4.07 to
+   charging current at code 16. The table made on that circuit (``make trim-table``) ran from
+   -5.18 % at code 0 to +4.25 % at code 31 in steps of 0.21 to 0.39 %, and trimmed g from -4.07 to
    +5.46 %, 4.2 sigma of run G's 0.97 % on the short side.
 
    The circuit as kept, attempt 1 with that bank, ran in run H (``make test`` through .ci/run on a
    fresh clone at commit 2d5eaf4, 42 minutes on eight cores): 1.03 % at worst, seed 1, and three
    seeds above 0.5 % (seeds 13 and 18 at 0.542 and 0.533 %). R1/R2 - 1 has a mean of +0.241 % and a
    sigma of 0.271 %; dc0 a mean of +9.8 fF and a sigma of 11.7 fF; g before the trim a sigma of
-   1.53 %, against which the bank's short side holds only 2.7 sigma. Seed 1 alone reads g -3.56 %
+   1.53 %, against which the bank's short side held only 2.7 sigma. Seed 1 alone reads g -3.56 %
    before the trim (TRIM 30) and dc0 +45.7 fF, so one oscillator of that seed differs in both its swing and its offset, as if its comparator carried
    hysteresis.
 
@@ -416,7 +416,7 @@ Gain mismatch after the trim, from period slopes
       * - seed
         - sizes
         - TRIM
-        - g before the trim
+        - g before the trim, from the counts at TRIM 16
         - R1/R2 - 1
         - dc0
       * - 1
